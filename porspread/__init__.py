@@ -1,0 +1,1 @@
+"""Measurement, trim and estimate code for the porspread clock modulator."""

@@ -1,0 +1,101 @@
+// Spread-spectrum modulation generator for porspread.
+// A double accumulator makes the delay code parabolic: the first accumulator walks a
+// triangle of slope step, and the second integrates it, so the output frequency follows
+// a triangle of quarter period N cycles. Reset loads hold_code and reads rate; after
+// reset with ramp high the code walks to 0 at one code every 5 cycles and then the profile
+// starts at its lower vertex. Dropping ramp freezes everything.
+`timescale 1ns / 1ps
+
+module modgen (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       ramp,
+    input  logic [1:0] rate,
+    input  logic [7:0] hold_code,
+    output logic [7:0] code
+);
+
+    // The second accumulator carries FRACTION bits below the code. Every rate adds up to
+    // STEP_BASE * 500^2 over a half period, which lands between 255 and 256 codes, so the
+    // profile spans exactly 0 to 255 without touching the saturation.
+    localparam int FRACTION  = 20;
+    localparam int STEP_BASE = 1070;
+    localparam int WALK_CYCLES = 5;
+
+    logic [1:0]  reset_sync;
+    logic        running;
+    logic [1:0]  rate_held;
+    logic [8:0]  quarter_length;
+    logic [22:0] step;
+    logic [8:0]  phase_count;
+    logic [1:0]  quarter;
+    logic signed [23:0] slope;
+    logic signed [30:0] position;
+    logic signed [30:0] position_next;
+    logic        settled;
+    logic [2:0]  walk_count;
+    logic [7:0]  code_held;
+
+    // reset released on the clock
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) reset_sync <= 2'b00;
+        else        reset_sync <= {reset_sync[0], 1'b1};
+    end
+    assign running = reset_sync[1];
+
+    // quarter period and slope step, s = STEP_BASE * (500 / N)^2
+    always_comb begin
+        case (rate_held)
+            2'd0:    begin quarter_length = 9'd500; step = 23'(STEP_BASE);      end
+            2'd1:    begin quarter_length = 9'd250; step = 23'(STEP_BASE * 4);  end
+            2'd2:    begin quarter_length = 9'd125; step = 23'(STEP_BASE * 16); end
+            default: begin quarter_length = 9'd100; step = 23'(STEP_BASE * 25); end
+        endcase
+    end
+
+    assign position_next = position + 31'(slope);
+
+    always_ff @(posedge clk) begin
+        if (!running) begin
+            rate_held   <= rate;
+            code_held   <= hold_code;
+            settled     <= (hold_code == 8'd0);
+            walk_count  <= 3'd0;
+            slope       <= '0;
+            position    <= '0;
+            phase_count <= '0;
+            quarter     <= 2'd0;
+        end else if (ramp && !settled) begin
+            // walk to the vertex outside the profile
+            if (walk_count == 3'(WALK_CYCLES - 1)) begin
+                walk_count <= 3'd0;
+                code_held  <= code_held - 8'd1;
+                if (code_held == 8'd1) settled <= 1'b1;
+            end else begin
+                walk_count <= walk_count + 3'd1;
+            end
+        end else if (ramp) begin
+            // profile: quarters 0 and 3 raise the slope, 1 and 2 lower it
+            position <= position_next;
+            if (quarter == 2'd0 || quarter == 2'd3) slope <= slope + 24'(step);
+            else                                    slope <= slope - 24'(step);
+
+            if (phase_count == quarter_length - 9'd1) begin
+                phase_count <= '0;
+                quarter     <= quarter + 2'd1;
+            end else begin
+                phase_count <= phase_count + 9'd1;
+            end
+
+            if (position_next < 0)
+                code_held <= 8'd0;
+            else if (position_next >= (31'sd256 <<< FRACTION))
+                code_held <= 8'd255;
+            else
+                code_held <= 8'(position_next >>> FRACTION);
+        end
+    end
+
+    assign code = running ? code_held : hold_code;
+
+endmodule
