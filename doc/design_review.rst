@@ -1,0 +1,132 @@
+Design review findings
+======================
+
+The plan was reviewed before any circuit existed, and a second reading of the plan
+added one more case (S1). Each serious finding has a test or a run in the project. Where
+that test is not built yet it says so here, and the missing part stands in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - DAC bits drawn as one instance with ``m = 2^k`` carry the kit's per-instance width
+       error 2^k times, so the worst transition's DNL reaches 0.33 to 0.50 LSB sigma.
+     - serious
+     - Segmented DAC: 15 unary elements of 16 units and binary elements of 1, 2, 4 and 8
+       units, each its own instance, thermometer decoder inside the block.
+     - ``dac`` bench at 30 seeds (rows ``dac_dnl`` and ``dac_inl``). The 300-seed run of
+       one element instance is not built yet.
+   * - R2
+     - ``.noise`` at a stage's DC switching point integrates a node with an RC of 8 to
+       10 ns, and with the keeper it sits on the latch's metastable point, so it reads 6 to
+       30 ps instead of about 2 ps.
+     - serious
+     - Per transition S_I t_r / (2 I^2), with S_I from ``.noise`` of the carrying devices
+       with the node held by a DC source, and t_r and I from a transient. Bias noise adds
+       coherently as D dI/I.
+     - ``tests/test_jitter.py`` (0.55 ps known answer, factor of 2, band integrals);
+       ``jitter`` bench. The node-resistance test and the seeded-noise calibration run on a
+       two-cell segment are not built yet.
+   * - R3
+     - Reversals counted between consecutive edges of opposite polarity report one on
+       every falling edge, and pairing with the latest input edge drops the delay by a
+       period where D passes 10 ns.
+     - serious
+     - Rising edges are compared with rising edges and falling with falling, each output
+       edge paired with its own input edge by count.
+     - ``tests/test_edges.py`` (30 ps duty offset gives 0, a 1 ps dip gives 1, a ramp across
+       10 ns gives 0, a garbled list fails); ``ramp`` bench, rows ``delay_monotonic`` and
+       ``ramp_repeat`` (held stretch at code 0 within 0.03 ps).
+   * - R4
+     - A tail-biased differential output stage cannot sense a 0.54 V crossing at 1.08 V.
+     - serious
+     - Two matched inverters sense dp and dn and set and reset a symmetric latch. No tail
+       current.
+     - ``duty`` bench at every corner and codes 0, 128 and 255 (rows ``duty_cycle`` and
+       ``duty_skew``, rising against falling delay within 20 ps).
+   * - R5
+     - Reset at hold_code = 200 followed by ramp either jumps (a period 3.1 % short) or
+       walks at one LSB a cycle (periods 0.22 to 0.37 % off).
+     - serious
+     - hold_code acts only in reset, dropping ramp freezes both accumulators, and a move
+       outside the profile walks at one code every 5 cycles.
+     - ``rtl/modgen.sv`` carries the rules. The self-checking logic bench with its
+       reference model and the transistor run of the walk near code 255 are not built yet.
+   * - R6
+     - A rate change at the inflection, or a quarter period of 62.5 cycles, wraps the code.
+     - serious
+     - rate is read only in reset, quarter periods are 500, 250, 125 and 100 cycles with
+       s = s0 (500/N)^2, and the code saturates at 0 and 255.
+     - ``tests/rtl/modgen_smoke.sv`` (0 to 255 at every rate within its step bound). The
+       full logic bench (rate changes outside reset, three periods) is not built yet.
+   * - R7
+     - The CI estimate left out planted faults and the ramp run length.
+     - serious
+     - The ramp bench runs one 250-cycle rising half at 200 kHz; CPU seconds per cycle are
+       measured on the whole macro and set every bench's ``minutes``.
+     - The figure and the run that made it are in ``doc/design_notes.rst``. The timed
+       whole run with faults waits for the faults.
+   * - R8
+     - The filter lags the vertex, so the ramp swing under-reads.
+     - minor
+     - Filter time constant of 100 to 200 ns counting the gate load, equal on both biases;
+       hold at the top for 3 tau.
+     - Row ``ramp_against_trim``: ramp swing within 0.3 % of the trim range at tt.
+   * - R9
+     - The trim residue is 2.1 %, not 1.6 %.
+     - minor
+     - Budget corrected.
+     - The ``trim`` bench prints ``trim.residue_pct`` at every corner.
+   * - R10
+     - DAC compliance runs out at w = 0 to 2, slow, code 0.
+     - minor
+     - Headroom sized at w = 0 and code 0 with the switch counted as a saturated device.
+     - Row ``dac_headroom``: smallest Vds - Vdsat of source, cascode and switch, w = 0 and
+       15, codes 0 and 255.
+   * - R11
+     - With iref absent or late, clk_out can sit at mid-rail.
+     - minor
+     - The output stage holds clk_out at a rail while the line is idle or unbiased.
+     - The start-up run with iref stepped on at 1 us is not built yet.
+   * - R12
+     - A 5 ns flat top reads 51 %.
+     - minor
+     - 4.9 ns flat top in every bench.
+     - ``tests/test_edges.py``: the bare source reads 50.00 % and the 5 ns top 51 %.
+   * - R13
+     - The EMI detector was not defined.
+     - minor
+     - Average power in a 100 kHz Gaussian window over whole modulation periods; the peak
+       detector is printed for information.
+     - Model not built yet (its unit tests come with it).
+   * - R14
+     - The jitter budget left out the reference mirror.
+     - minor
+     - The mirror is in the budget and in the ``.noise`` run.
+     - ``jitter`` bench prints its estimate split by source, the mirror included.
+   * - R15
+     - The dump node sits 0.13 to 0.25 V from the output, so the switching unit injects
+       20 to 41 fC.
+     - minor
+     - idump is held near the output's voltage at mid code by a dump diode.
+     - The code-stepping run through 15 to 17, 63 to 65 and 126 to 130 is not built yet.
+   * - R16
+     - Bit skew at major transitions dips the delay.
+     - minor
+     - Segmented DAC with equal drivers, skew budget 0.2 ns.
+     - The same stepping run as R15, not built yet.
+   * - S1
+     - By the plan's own formula the line alone gives about 3.1 ps at slow, 85 C, code
+       255 (100 fF a node, Vov 0.25 V, 96 uA), and 3.7 ps with the biases and buffers,
+       against 3.0 ps.
+     - serious
+     - Node capacitance and line current raised about 1.8 times at the same overdrive,
+       bias noise held to 1.5 ps, so about 2.8 ps and 1.9 mA.
+     - ``jitter`` bench (row ``jitter``) and ``supply`` bench (row ``supply_current``).

@@ -1,0 +1,171 @@
+"""Decks of the whole core for command benches, and the delay they measure."""
+
+import os
+from pathlib import Path
+
+import numpy as np
+
+from porspread import edges, spice, trim
+
+ROOT = Path(__file__).resolve().parents[1]
+PERIOD = 10e-9
+
+
+def bit_sources(prefix, value, bits, level):
+    """Static logic levels for the pins prefix0..prefixN-1 of a binary word."""
+    return "\n".join(f"V{prefix}{k} {prefix}{k} 0 {level if (value >> k) & 1 else 0}"
+                     for k in range(bits))
+
+
+def conditions(vdd=None, temp=None):
+    """Supply and temperature lines that override the corner's, where given."""
+    lines = []
+    if vdd is not None:
+        lines.append(f".param vdd={vdd} vddd={vdd}")
+    if temp is not None:
+        lines.append(f".temp {temp}")
+    return "\n".join(lines)
+
+
+def header():
+    """The corner's models and the blocks under test, as signoff gives them."""
+    return (f".include {spice.signoff_setting('header')}\n"
+            f".include {spice.signoff_setting('netlist')}\n"
+            f".include {ROOT / 'cells' / 'porspread_core.spice'}\n"
+            f".include {ROOT / 'benches' / 'fixture.spice'}\n")
+
+
+def core_instance():
+    """The core, with its own logic-supply ammeter, and the generator's clock load."""
+    return ("xcore clk_in clk_out clk_logic iref trim0 trim1 trim2 trim3\n"
+            "+ code0 code1 code2 code3 code4 code5 code6 code7 vdd vddd_core 0 porspread_core\n"
+            "Vcore_vddd vddd vddd_core 0\n"
+            "Clogic clk_logic 0 60f\n")
+
+
+def held_deck(word, code, cycles, vdd=None, temp=None):
+    """Deck of the core at a held code and trim word, writing clk_in and clk_out."""
+    return f"""porspread core at a held code
+{header()}
+{conditions(vdd, temp)}
+{bit_sources('trim', word, 4, '{vddd}')}
+{bit_sources('code', code, 8, '{vddd}')}
+{core_instance()}
+.options method=gear reltol=1e-4
+.save v(clk_in) v(clk_out)
+.tran 5p {cycles * PERIOD * 1e9:.1f}n
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+run
+wrdata edges.txt v(clk_in) v(clk_out)
+echo run done
+.endc
+.end
+"""
+
+
+def read_edges(folder, vdd, name="edges.txt"):
+    """Rising and falling edges of clk_in and clk_out, checked to alternate at the output."""
+    table = spice.read_table(Path(folder) / name, ["time", "v(clk_in)", "v(clk_out)"])
+    found = {}
+    for pin in ("clk_in", "clk_out"):
+        found[pin] = edges.crossings(table["time"], table[f"v({pin})"], vdd / 2)
+    edges.check_edges(*found["clk_out"])
+    return found
+
+
+def read_delays(folder, vdd, name="edges.txt", polarity="rising"):
+    """Delays from clk_in to clk_out of one polarity, each paired with its own input edge."""
+    found = read_edges(folder, vdd, name)
+    index = 0 if polarity == "rising" else 1
+    return edges.paired_delays(found["clk_in"][index], found["clk_out"][index])
+
+
+def held_delay(folder, word, code, vdd=None, temp=None):
+    """Delay at a held code from the third and fourth rising edges."""
+    level = vdd if vdd is not None else float(spice.signoff_setting("vdd"))
+    spice.run(held_deck(word, code, 5, vdd, temp), f"held_w{word}_c{code}", folder)
+    delays = read_delays(folder, level)
+    if delays.size < 4:
+        raise spice.SimulationError(f"only {delays.size} output edges at word {word}, code {code}")
+    os.replace(Path(folder) / "edges.txt", Path(folder) / f"edges_w{word}_c{code}.txt")
+    return float(np.mean(delays[2:4]))
+
+
+def delay_range(folder, word, vdd=None, temp=None):
+    """D(255) - D(0) in seconds at a trim word."""
+    return held_delay(folder, word, 255, vdd, temp) - held_delay(folder, word, 0, vdd, temp)
+
+
+def trim_search(folder, vdd=1.2, temp=27):
+    """The production trim: range at word 8, predicted word and neighbours, nearest 5.0 ns.
+
+    Returns (chosen word, dict of word to range in ns).
+    """
+    ranges = {trim.START_WORD: delay_range(folder, trim.START_WORD, vdd, temp) * 1e9}
+    predicted = trim.predict_word(ranges[trim.START_WORD])
+    for word in trim.candidates(predicted):
+        if word not in ranges:
+            ranges[word] = delay_range(folder, word, vdd, temp) * 1e9
+    return trim.choose(ranges), ranges
+
+
+VVP = ROOT / "build" / "rtl" / "modgen_cosim.vvp"
+
+
+def generator(rate, hold_code, release_ns, ramp_edges_ns):
+    """The modulation generator through d_cosim, in front of the core's code pins.
+
+    ramp_edges_ns lists the times at which the ramp pin toggles, starting low. The code
+    reaches the core through standard-cell buffers, as it would from the generator's flops.
+    """
+    if not VVP.is_file():
+        raise spice.SimulationError(f"{VVP} is missing; run 'make rtl' first")
+    level = "{vddd}"
+    ramp_points = ["0 0"]
+    levels = ["0", level]
+    for index, at in enumerate(ramp_edges_ns):
+        ramp_points.append(f"{at}n {levels[index % 2]}")
+        ramp_points.append(f"{at + 0.1:.1f}n {levels[(index + 1) % 2]}")
+    inputs = ["hold7", "hold6", "hold5", "hold4", "hold3", "hold2", "hold1", "hold0",
+              "rate1", "rate0", "ramp", "rst_n", "clk_logic"]
+    return f"""{bit_sources('hold', hold_code, 8, level)}
+{bit_sources('rate', rate, 2, level)}
+Vrst_n rst_n 0 pwl(0 0 {release_ns}n 0 {release_ns + 0.1:.1f}n {level})
+Vramp ramp 0 pwl({' '.join(ramp_points)})
+
+* generator: the first pin of each d_cosim vector is its most significant bit
+Alogic_in [{' '.join(inputs)}] [{' '.join('d_' + n for n in inputs)}] logic_in
+Agenerator [{' '.join('d_' + n for n in inputs)}] [{' '.join(f'd_code{k}' for k in range(7, -1, -1))}] modgen
+Alogic_out [{' '.join(f'd_code{k}' for k in range(7, -1, -1))}] [{' '.join(f'q_code{k}' for k in range(7, -1, -1))}] logic_out
+.model logic_in adc_bridge in_low={{vddd/2}} in_high={{vddd/2}} rise_delay=10p fall_delay=10p
+.model modgen d_cosim simulation="ivlng" sim_args=["{VVP}"] delay=150p
+.model logic_out dac_bridge out_low=0 out_high={{vddd}} t_rise=80p t_fall=80p
+""" + "\n".join(f"xcodebuf{k} code{k} q_code{k} vddd 0 sg13g2_buf_1" for k in range(8)) + "\n"
+
+
+def ramp_deck(word, stop_ns, rate, hold_code, release_ns, ramp_edges_ns, saves, vdd=None, temp=None):
+    """Deck of the core driven by the generator, writing clk_in, clk_out and `saves`."""
+    return f"""porspread core in ramp mode
+{header()}
+{conditions(vdd, temp)}
+{bit_sources('trim', word, 4, '{vddd}')}
+{generator(rate, hold_code, release_ns, ramp_edges_ns)}
+{core_instance()}
+.options method=gear reltol=1e-4
+.save v(clk_in) v(clk_out) {' '.join(saves)}
+.tran 10p {stop_ns}n
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+run
+wrdata edges.txt v(clk_in) v(clk_out) {' '.join(saves)}
+echo run done
+.endc
+.end
+"""
