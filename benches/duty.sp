@@ -24,7 +24,7 @@ Clogic clk_logic 0 60f
 
 .options method=gear reltol=1e-4
 .save v(clk_in) v(clk_out) v(tree)
-.tran 5p 90n
+.tran 20p 90n
 
 .control
 set num_threads=1

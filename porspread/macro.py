@@ -43,28 +43,57 @@ def core_instance():
             "Clogic clk_logic 0 60f\n")
 
 
-def held_deck(word, code, cycles, vdd=None, temp=None):
-    """Deck of the core at a held code and trim word, writing clk_in and clk_out."""
+FILTERED_GATES = ("xcore.xline.nstarve", "xcore.xline.pstarve")
+
+
+def held_deck(word, code, cycles, vdd=None, temp=None, start=None):
+    """Deck of the core at a held code and trim word, writing clk_in, clk_out and the gates.
+
+    `start` maps filtered gate nodes to the voltages they begin the transient at.
+    """
+    initial = "\n".join(f".ic v({node})={value:.6f}" for node, value in (start or {}).items())
+    gates = " ".join(f"v({node})" for node in FILTERED_GATES)
     return f"""porspread core at a held code
 {header()}
 {conditions(vdd, temp)}
 {bit_sources('trim', word, 4, '{vddd}')}
 {bit_sources('code', code, 8, '{vddd}')}
 {core_instance()}
+{initial}
 .options method=gear reltol=1e-4
-.save v(clk_in) v(clk_out)
-.tran 5p {cycles * PERIOD * 1e9:.1f}n
+.save v(clk_in) v(clk_out) {gates}
+.tran 20p {cycles * PERIOD * 1e9:.1f}n
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
 run
-wrdata edges.txt v(clk_in) v(clk_out)
+wrdata edges.txt v(clk_in) v(clk_out) {gates}
 echo run done
 .endc
 .end
 """
+
+
+def settled_start(folder, word, code, vdd=None, temp=None):
+    """Filter-capacitor voltages that cancel the bias kick when the clock starts.
+
+    The starving gates jump when the line starts switching and then creep back over
+    several filter time constants, which would move a short run's delay by hundreds of
+    picoseconds. A three-cycle run measures the kick, and the returned start values hold
+    the gates at their running level from the first cycles on.
+    """
+    spice.run(held_deck(word, code, 3, vdd, temp), f"kick_w{word}_c{code}", folder)
+    columns = [f"v({node})" for node in FILTERED_GATES]
+    table = spice.read_table(Path(folder) / "edges.txt", ["time"] + columns)
+    late = table["time"] >= 1.2 * PERIOD
+    start = {}
+    for node, column in zip(FILTERED_GATES, columns):
+        resting = table[column][0]
+        running = np.mean(table[column][late])
+        start[node] = resting - (running - resting)
+    return start
 
 
 def read_edges(folder, vdd, name="edges.txt"):
@@ -85,9 +114,10 @@ def read_delays(folder, vdd, name="edges.txt", polarity="rising"):
 
 
 def held_delay(folder, word, code, vdd=None, temp=None):
-    """Delay at a held code from the third and fourth rising edges."""
+    """Delay at a held code from the third and fourth rising edges, bias kick cancelled."""
     level = vdd if vdd is not None else float(spice.signoff_setting("vdd"))
-    spice.run(held_deck(word, code, 5, vdd, temp), f"held_w{word}_c{code}", folder)
+    start = settled_start(folder, word, code, vdd, temp)
+    spice.run(held_deck(word, code, 5, vdd, temp, start), f"held_w{word}_c{code}", folder)
     delays = read_delays(folder, level)
     if delays.size < 4:
         raise spice.SimulationError(f"only {delays.size} output edges at word {word}, code {code}")
@@ -157,7 +187,7 @@ def ramp_deck(word, stop_ns, rate, hold_code, release_ns, ramp_edges_ns, saves, 
 {core_instance()}
 .options method=gear reltol=1e-4
 .save v(clk_in) v(clk_out) {' '.join(saves)}
-.tran 10p {stop_ns}n
+.tran 50p {stop_ns}n
 .control
 set num_threads=1
 set wr_singlescale

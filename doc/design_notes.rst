@@ -1,0 +1,90 @@
+Design notes
+============
+
+Each design failure met while building the macro is kept here with its cause and fix.
+Figures come from block-level schematic runs of the block named, with ideal sources around
+it, unless a section says otherwise.
+
+Delay line
+----------
+
+Range too small
+  The first cut gave 4.0 ns of range at tt. The starving current was too high for a node
+  of about 180 fF. The starving ratio was lowered to 2.0 (each starving device is twice
+  the bias diode) and the node capacitor retuned, which gives 5.07 ns at tt, w = 8.
+
+Bias diode too high
+  An 18 um diode sat at 0.557 V at slow, 0 C and 212 uA, which leaves the DAC stack short
+  of headroom. It was widened to 24 um, which gives 0.530 V.
+
+PMOS starving device in triode
+  With 4 um switches the PMOS starving device left saturation at slow, code 0, and the
+  PMOS current was 20 % low. Both switches are now about 8 um.
+
+Rising and falling edges apart with a plain PMOS copy
+  A plain NMOS copy into a PMOS diode let the PMOS to NMOS current ratio move from 0.90 to
+  1.12 over corners and codes, because of channel-length modulation at low overdrive, and
+  the rising and falling delays spread over about 95 ps. The PMOS diode current is now
+  trimmed by a slow loop: a quarter-size copy of one starved inverter, its switch gates at
+  1/8 and 7/8 of vdd as in mid-transition, is held at vdd/2 by a differential pair that
+  steers a quarter of iout into the PMOS diode. With the copy's switches fully on, rise
+  minus fall was -27 to -90 ps because the PMOS switch still limited the current, so the
+  switches were made equal in width. At slow the loop first saturated (tail at 0.1 V, PMOS
+  filter at 273 ns) until the pair was widened to 16 um and the tail set to 1/4 of iout.
+  The loop is a feedback amplifier, and its stability is so far shown only as an AC
+  response with no peaking, not as a loop-gain run.
+
+Bias kick when the clock starts
+  When the line starts switching, the filtered starving gates jump and then creep back
+  over several filter time constants, which moves the delay by about 600 ps over 400 ns.
+  A short run from the operating point therefore reads a wrong delay. The benches measure
+  the kick in a three-cycle run and start the filter capacitors offset by it, so the
+  gates sit at their running level from the first cycles on (``porspread/macro.py``).
+
+Jitter above its limit
+  The line's own estimate is 3.7 ps at slow, 85 C, code 255 (0.56 ps a falling and
+  0.73 ps a rising transition), against 3.0 ps for the whole macro. The 0.55 V limit on
+  the bias diode keeps the starving devices at low overdrive, and the PMOS starving device
+  (80 um, wide for headroom at slow) is 1.8 times noisier than the NMOS one. A 40 um PMOS
+  cut its noise by 23 % but failed headroom at slow, code 0. Reaching the limit needs
+  about 2.5 times the current and capacitance together, or a higher PMOS overdrive with a
+  wider switch. This is not fixed, and the jitter row stands in ``signoff/pending``.
+
+Input buffer
+------------
+
+Skew and duty of the first sizing
+  The first sizing gave -10.5 ps of skew at slow and 12 to 23 ps between the rising and
+  falling delays of ckp. The pass gate's delay against its load changed with the corner,
+  and a P/N ratio of 1.5 balances the trip point but not the drive current. The pass gate
+  is now 0.8/2 um, the drivers 2:1 and the input inverter 2.25:1.
+
+Output stage
+------------
+
+Floating line outputs held the latch off the rails
+  With the line unbiased, dp and dn floated near 0.68 V and the sense NMOS overpowered the
+  latch PMOS, so latch_p sat at 0.87 V. A weak bias on the latch cannot remove the
+  metastable point. The fix pulls dp low and dn high with 0.3 to 1.3 uA, so an unbiased
+  line gives clk_out low.
+
+Pull devices moved the duty cycle
+  Long 0.15/10 um pull devices moved the duty cycle by 0.06 to 0.10 % through their gate
+  capacitance, not their current. Small devices mirrored from one branch shift it by
+  0.01 %.
+
+Reading one latch node made duty follow the sense threshold
+  A 60 mV threshold offset gave -34 ps of rise minus fall. Both latch nodes are now
+  buffered and tied by a half-strength pair, so the driver switches where the two sides
+  cross. The same offset now gives -7 ps.
+
+Latch held at exactly mid-rail
+  With dp and dn both forced to vdd/2 by ideal sources, the latch nodes stay at mid-rail
+  for 15.3 ns at slow (10.4 ns at slow, 85 C), against 10 ns. An unbiased line cannot hold
+  its outputs there, because the pulls win, so this case is recorded and not fixed.
+  clk_out itself never spent more than 0.2 ns between 10 % and 90 %.
+
+Mismatch of the output stage
+  Over 20 seeds at tt the rise minus fall delay has a sigma of 7.6 ps (worst 14 ps), so
+  three sigma is about 23 ps against the 20 ps budget. Threshold mismatch of the sense
+  inverters against the soft line edges dominates. Not fixed yet.
