@@ -22,9 +22,10 @@ Clogic clk_logic 0 60f
 
 .include cells/porspread_core.spice
 
-.options method=gear reltol=1e-4
+* same accuracy settings as the command benches (porspread/macro.py)
+.options method=gear reltol=1e-3 trtol=30
 .save v(clk_in) v(clk_out) v(tree)
-.tran 20p 90n
+.tran 100p 90n
 
 .control
 set num_threads=1

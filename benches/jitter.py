@@ -107,7 +107,6 @@ def bias_deck(code, node):
     return f"""porspread bias noise at {node}
 {includes()}
 {chain(code, clocks)}
-Rprobe xline.{node} 0 1t
 .control
 set num_threads=1
 noise v(xline.{node}) vckp dec 20 {jitter.BAND_LOW_HZ} {jitter.BAND_HIGH_HZ} 1

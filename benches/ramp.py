@@ -39,15 +39,18 @@ def main():
     falling = edges.paired_delays(found["clk_in"][1], found["clk_out"][1])
 
     held = rising[HELD_EDGES]
-    top_inputs = inputs[: rising.size] > DROP_NS + HOLD_NS
+    top_inputs = inputs[: rising.size] > (DROP_NS + HOLD_NS) * 1e-9
     if held.size < 7 or np.count_nonzero(top_inputs) < 5:
         raise spice.SimulationError("too few edges in the held stretches")
     top = rising[top_inputs]
     swing = float(np.mean(top) - np.mean(held))
 
-    moving = inputs[: rising.size] > inputs[HELD_EDGES.start]
-    reversals = (edges.reversals(rising[moving], REVERSAL_TOLERANCE)
-                 + edges.reversals(falling[HELD_EDGES.start:], REVERSAL_TOLERANCE))
+    # edges launched while the code rises, each polarity against itself
+    rising_window = (inputs[: rising.size] > RAISE_NS * 1e-9) & (inputs[: rising.size] < DROP_NS * 1e-9)
+    falls = found["clk_in"][1][: falling.size]
+    falling_window = (falls > RAISE_NS * 1e-9) & (falls < DROP_NS * 1e-9)
+    reversals = (edges.reversals(rising[rising_window], REVERSAL_TOLERANCE)
+                 + edges.reversals(falling[falling_window], REVERSAL_TOLERANCE))
 
     print(f"word = {word}")
     print(f"top_code = {code_at_end(table, vdd)}")

@@ -28,7 +28,7 @@ Cwoutp outp vss 4f ; estimated wire
 Cwoutn outn vss 4f ; estimated wire
 .ends delay_line_cell
 
-.subckt delay_line ckp ckn iout idump dp dn vdd vss
+.subckt delay_line_bias iout idump nstarve pstarve vdd vss
 
 * bias and dump diodes
 XMbias iout iout vss vss sg13_lv_nmos w=24u l=1u ng=12 ; 0.53 V at 212 uA, slow 0 C
@@ -69,6 +69,13 @@ Cwidump idump vss 50f ; estimated wire
 Cwpdiode pdiode vss 50f ; estimated wire
 Cwnstarve nstarve vss 200f ; estimated wire
 Cwpstarve pstarve vss 200f ; estimated wire
+.ends delay_line_bias
+
+.subckt delay_line ckp ckn iout idump dp dn vdd vss
+
+* bias diodes, PMOS copy and filters
+Xbias iout idump nstarve pstarve vdd vss delay_line_bias
+
 Cwckp ckp vss 5f ; estimated wire
 Cwckn ckn vss 5f ; estimated wire
 Cwdp dp vss 5f ; estimated wire

@@ -127,6 +127,9 @@ that test is not built yet it says so here, and the missing part stands in
        255 (100 fF a node, Vov 0.25 V, 96 uA), and 3.7 ps with the biases and buffers,
        against 3.0 ps.
      - serious
-     - Node capacitance and line current raised about 1.8 times at the same overdrive,
-       bias noise held to 1.5 ps, so about 2.8 ps and 1.9 mA.
-     - ``jitter`` bench (row ``jitter``) and ``supply`` bench (row ``supply_current``).
+     - The line was built with about 170 to 185 fF a node and 155 uA a transition at that
+       corner. The line term is still 3.6 ps, because the 0.55 V limit on the bias diode
+       keeps the starving overdrive low, and the bias network adds more than the 1.5 ps
+       allowed. Still open.
+     - ``jitter`` bench (row ``jitter``, in ``signoff/pending`` with its figure) and
+       ``supply`` bench (row ``supply_current``).

@@ -10,6 +10,13 @@ from porspread import edges, spice, trim
 ROOT = Path(__file__).resolve().parents[1]
 PERIOD = 10e-9
 
+# A cycle of the whole core at reltol 1e-4 costs about 25 CPU seconds, since an edge is
+# moving somewhere in the line all the time. reltol 1e-3 with trtol 30 and a 100 ps
+# largest step runs 3 times faster and moves a held delay by 12 to 19 ps, which the
+# differences that the benches report mostly cancel.
+TRANSIENT = ".options method=gear reltol=1e-3 trtol=30"
+MAX_STEP = "100p"
+
 
 def bit_sources(prefix, value, bits, level):
     """Static logic levels for the pins prefix0..prefixN-1 of a binary word."""
@@ -60,9 +67,9 @@ def held_deck(word, code, cycles, vdd=None, temp=None, start=None):
 {bit_sources('code', code, 8, '{vddd}')}
 {core_instance()}
 {initial}
-.options method=gear reltol=1e-4
+{TRANSIENT}
 .save v(clk_in) v(clk_out) {gates}
-.tran 20p {cycles * PERIOD * 1e9:.1f}n
+.tran {MAX_STEP} {cycles * PERIOD * 1e9:.1f}n
 .control
 set num_threads=1
 set wr_singlescale
@@ -81,10 +88,10 @@ def settled_start(folder, word, code, vdd=None, temp=None):
 
     The starving gates jump when the line starts switching and then creep back over
     several filter time constants, which would move a short run's delay by hundreds of
-    picoseconds. A three-cycle run measures the kick, and the returned start values hold
+    picoseconds. A two-cycle run measures the kick, and the returned start values hold
     the gates at their running level from the first cycles on.
     """
-    spice.run(held_deck(word, code, 3, vdd, temp), f"kick_w{word}_c{code}", folder)
+    spice.run(held_deck(word, code, 2, vdd, temp), f"kick_w{word}_c{code}", folder)
     columns = [f"v({node})" for node in FILTERED_GATES]
     table = spice.read_table(Path(folder) / "edges.txt", ["time"] + columns)
     late = table["time"] >= 1.2 * PERIOD
@@ -185,9 +192,9 @@ def ramp_deck(word, stop_ns, rate, hold_code, release_ns, ramp_edges_ns, saves, 
 {bit_sources('trim', word, 4, '{vddd}')}
 {generator(rate, hold_code, release_ns, ramp_edges_ns)}
 {core_instance()}
-.options method=gear reltol=1e-4
+{TRANSIENT}
 .save v(clk_in) v(clk_out) {' '.join(saves)}
-.tran 50p {stop_ns}n
+.tran {MAX_STEP} {stop_ns}n
 .control
 set num_threads=1
 set wr_singlescale
