@@ -5,6 +5,21 @@ Each design failure met while building the macro is kept here with its cause and
 Figures come from block-level schematic runs of the block named, with ideal sources around
 it, unless a section says otherwise.
 
+Simulation time
+---------------
+
+A 10 ns cycle of the whole core (about 1000 PSP devices) costs about 25 CPU seconds at
+reltol 1e-4, because an edge is moving somewhere in the line at every moment and the step
+stays near 15 ps. With reltol 1e-3, trtol 30 and a 100 ps largest step it costs about 8 s,
+and a held delay moves by 12 to 19 ps, which the differences that the benches report
+mostly cancel. Both figures come from the duty deck at tt, code 128, over 40 ns, run five
+at a time on one thread each. The plan had assumed 2.4 to 3.2 s a cycle, so the ramp run
+(8 short trim runs, then 332 cycles) takes about 50 minutes and the configuration sets
+``patience = 2``. A 256-code DC sweep of the DAC needs gmin stepping at every code (about
+5 s a point, over 20 minutes a sample), so the ``dac`` bench solves 21 operating points and
+builds the other codes by superposition of the measured element currents. It prints how
+far superposition misses at code 255 (``dac.superposition_lsb``).
+
 Delay line
 ----------
 
