@@ -5,9 +5,17 @@ BUILD := build
 CONFIGS := $(wildcard signoff/*.toml)
 RUN_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl smoke pytest test signoff typical clean
+.PHONY: all deps rtl smoke pytest test signoff typical clean
 
 all: rtl
+
+# Python packages the measurement code imports (numpy, pytest)
+deps: $(BUILD)/deps.stamp
+
+$(BUILD)/deps.stamp: requirements.txt
+	mkdir -p $(dir $@)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
 
 # generator for ngspice's d_cosim
 rtl: $(BUILD)/rtl/modgen_cosim.vvp
@@ -24,16 +32,16 @@ smoke: $(BUILD)/rtl/modgen_smoke.vvp
 	vvp -n $< | tee $(BUILD)/rtl/smoke.log
 	grep -q "^4 passed, 0 failed" $(BUILD)/rtl/smoke.log
 
-pytest:
+pytest: deps
 	$(PYTHON) -m pytest -q tests
 
 # the macro at typical: trim, ramp, duty and supply benches
-typical: rtl
+typical: deps rtl
 	for bench in trim ramp duty supply; do \
 		signoff sim signoff/porspread.toml $$bench --corner tt || exit 1; \
 	done
 
-signoff: rtl
+signoff: deps rtl
 	for config in $(RUN_CONFIGS); do signoff run $$config || exit 1; done
 
 test: pytest smoke signoff
