@@ -103,3 +103,27 @@ Mismatch of the output stage
   Over 20 seeds at tt the rise minus fall delay has a sigma of 7.6 ps (worst 14 ps), so
   three sigma is about 23 ps against the 20 ps budget. Threshold mismatch of the sense
   inverters against the soft line edges dominates. Not fixed yet.
+
+Benches
+-------
+
+Whole-core runs with the generator three to four times slower than held runs
+  In the first CI run (clean clone, 8 workers) the ramp bench at every corner passed its
+  90-minute time-out and the supply bench its 60 minutes. ngspice lowers ``trtol`` to 1
+  in any deck with an XSPICE ``A`` device ("Reducing trtol to 1 for xspice 'A' devices"),
+  so the decks with the generator ran at 4 to 5 times as many time points as the held
+  decks. Runs of 80 ns at tt, one thread, measured it: held deck 62 s, the same core with
+  only the input ``adc_bridge`` added 215 s, with the generator 214 s; over 20 ns, 267 time
+  points against 1181. ``set xtrtol=30`` in the control block keeps the deck's own
+  tolerance (24 s and 278 time points over 20 ns with the generator), so the ramp and
+  supply decks now run at the same settings as the held decks of the trim bench that
+  they are compared with. A log that still reports the reduction fails
+  (``porspread/spice.py``, ``tests/test_spice.py``).
+
+Operating-point warning read as a failure
+  The trim bench at tt, 0 C, 1.08 V stopped at trim word 6, code 0, on "Warning: singular
+  matrix: check nodes xcore.xdac.xunit4.steer", printed inside ngspice's dynamic gmin
+  stepping, which then completed; the transient ran to its end. The node between a DAC
+  element's cascode and its two switches has no DC path to a supply in one of the gmin
+  steps. The log reader now passes a singular-matrix warning only when it lies inside a
+  gmin or source stepping that ngspice reports as completed, and fails it anywhere else.

@@ -14,8 +14,12 @@ PERIOD = 10e-9
 # moving somewhere in the line all the time. reltol 1e-3 with trtol 30 and a 100 ps
 # largest step runs 3 times faster and moves a held delay by 12 to 19 ps, which the
 # differences that the benches report mostly cancel.
-TRANSIENT = ".options method=gear reltol=1e-3 trtol=30"
+TRTOL = 30
+TRANSIENT = f".options method=gear reltol=1e-3 trtol={TRTOL}"
 MAX_STEP = "100p"
+# ngspice lowers trtol to 1 in any deck with an XSPICE 'A' device, which made the decks
+# with the generator 3.4 times slower than the held ones; 'set xtrtol' keeps them equal.
+KEEP_TRTOL = f"set xtrtol={TRTOL}"
 
 
 def bit_sources(prefix, value, bits, level):
@@ -197,6 +201,7 @@ def ramp_deck(word, stop_ns, rate, hold_code, release_ns, ramp_edges_ns, saves, 
 .tran {MAX_STEP} {stop_ns}n
 .control
 set num_threads=1
+{KEEP_TRTOL}
 set wr_singlescale
 set wr_vecnames
 option numdgt=12

@@ -7,8 +7,45 @@ from pathlib import Path
 
 import numpy as np
 
+# "Reducing trtol" means that ngspice dropped the deck's own time-step tolerance because of
+# an XSPICE device; the run would no longer be comparable with the others (see macro.py).
 FAILURE = re.compile(r"^\s*(error|fatal)\b|timestep too small|singular matrix|no convergence|"
-                     r"doAnalyses: .*failed|simulation\(s\) aborted|measure .* failed", re.I | re.M)
+                     r"doAnalyses: .*failed|simulation\(s\) aborted|measure .* failed|"
+                     r"reducing trtol to 1", re.I | re.M)
+SINGULAR_WARNING = re.compile(r"^Warning: singular matrix:.*$", re.M)
+STEPPING = re.compile(r"^Note: Starting (dynamic gmin|source) stepping$", re.M)
+STEPPING_DONE = re.compile(r"^Note: (Dynamic gmin|Source) stepping completed$", re.M)
+
+
+def failure(text):
+    """The first line of an ngspice log that shows a failed run, or None.
+
+    A 'singular matrix' warning met inside a gmin or source stepping that ngspice then
+    reports as completed is part of finding the operating point, not a failure: the
+    stepping went round the singular point. Met anywhere else, it fails.
+    """
+    position = 0
+    while True:
+        match = FAILURE.search(text, position)
+        if match is None:
+            return None
+        start = text.rfind("\n", 0, match.start()) + 1
+        end = text.find("\n", match.end())
+        line = text[start:end if end >= 0 else len(text)]
+        if SINGULAR_WARNING.fullmatch(line.strip()) and _inside_completed_stepping(text, match.start()):
+            position = match.end()
+            continue
+        return match.group(0).strip()
+
+
+def _inside_completed_stepping(text, at):
+    started = [m.end() for m in STEPPING.finditer(text, 0, at)]
+    if not started:
+        return False
+    done_before = [m.end() for m in STEPPING_DONE.finditer(text, 0, at)]
+    if done_before and done_before[-1] > started[-1]:
+        return False
+    return STEPPING_DONE.search(text, at) is not None
 
 
 class SimulationError(RuntimeError):
@@ -38,9 +75,9 @@ def run(deck_text, name, folder):
     log.write_text(text)
     if result.returncode != 0:
         raise SimulationError(f"{name}: ngspice exited with {result.returncode}; see {log}")
-    match = FAILURE.search(text)
-    if match:
-        raise SimulationError(f"{name}: ngspice reported '{match.group(0).strip()}'; see {log}")
+    found = failure(text)
+    if found:
+        raise SimulationError(f"{name}: ngspice reported '{found}'; see {log}")
     if "run done" not in text:
         raise SimulationError(f"{name}: the deck did not reach its end; see {log}")
     return text

@@ -1,0 +1,39 @@
+"""Reading ngspice logs: a recovered operating-point warning passes, real failures do not."""
+
+from pathlib import Path
+
+from porspread.spice import failure
+
+LOGS = Path(__file__).parent / "cases" / "ngspice_logs"
+
+
+def read(name):
+    return (LOGS / name).read_text()
+
+
+def test_singular_warning_inside_completed_gmin_stepping_passes():
+    assert failure(read("recovered.log")) is None
+
+
+def test_singular_warning_in_stepping_that_never_completes_fails():
+    assert failure(read("unrecovered.log")) == "singular matrix"
+
+
+def test_singular_warning_after_the_stepping_fails():
+    assert failure(read("after_stepping.log")) == "singular matrix"
+
+
+def test_timestep_too_small_fails_even_after_a_recovered_warning():
+    assert failure(read("timestep.log")) == "Timestep too small"
+
+
+def test_error_line_fails():
+    assert failure("Error on line 268 or its substitute:\n") == "Error"
+
+
+def test_trtol_dropped_for_an_xspice_device_fails():
+    assert failure(read("trtol_reduced.log")) == "Reducing trtol to 1"
+
+
+def test_trtol_kept_by_xtrtol_passes():
+    assert failure(read("trtol_kept.log")) is None
