@@ -127,3 +127,17 @@ Operating-point warning read as a failure
   element's cascode and its two switches has no DC path to a supply in one of the gmin
   steps. The log reader now passes a singular-matrix warning only when it lies inside a
   gmin or source stepping that ngspice reports as completed, and fails it anywhere else.
+
+Held stretch of the ramp run creeps, and the reversal count reads the creep
+  In the CI run of commit 3e7b77d (schematic, all three corners) the ramp swing met its
+  rows (5.1414 ns at tt), but the rising delays at the held code 0 rose by 17.2 ps over
+  seven edges at tt (45.8 ps at fast) against the plan's 0.03 ps, and 31 to 42 reversals
+  beyond 0.1 ps were counted. At tt every rising reversal is 0.3 to 19 ps and falls where
+  the code holds or moves by one code. Cause: the ramp deck starts its bias filters at the
+  operating point, so the bias kick that the trim decks cancel with their filter start
+  values (``settled_start``) is still settling, and at reltol 1e-3 with trtol 30 a single
+  edge moves by several ps. The same creep puts the ramp swing 1.66 % above the trim
+  range (row ``ramp_against_trim``). Fix not made yet: start the ramp deck's filters at
+  their running level and hold code 0 for longer before the ramp, then tighten the
+  tolerances over the held stretches until they repeat within 0.03 ps. The rows stay in
+  ``signoff/pending`` with these figures.

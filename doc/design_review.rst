@@ -129,7 +129,9 @@ that test is not built yet it says so here, and the missing part stands in
      - serious
      - The line was built with about 170 to 185 fF a node and 155 uA a transition at that
        corner. The line term is still 3.6 ps, because the 0.55 V limit on the bias diode
-       keeps the starving overdrive low, and the bias network adds more than the 1.5 ps
-       allowed. Still open.
-     - ``jitter`` bench (row ``jitter``, in ``signoff/pending`` with its figure) and
-       ``supply`` bench (row ``supply_current``).
+       keeps the starving overdrive low, and the bias network adds more than the plan's
+       1.8 ps (the case proposes 1.5 ps). Still open.
+     - ``jitter`` bench at slow, 85 C, code 255: rows ``jitter``, ``jitter_line_budget``
+       (line term against the plan's 1.8 ps) and ``jitter_bias_budget`` (bias terms against
+       1.8 ps), each in ``signoff/pending`` with its figure; ``supply`` bench (rows
+       ``supply_current`` and ``supply_each_corner``) for the current that a fix would add.

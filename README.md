@@ -16,7 +16,8 @@ clk_in ──50 Ω── input_buffer ──ckp/ckn──> delay_line (16 cells)
 
 ## Results
 
-RESULTS_TABLE
+<!-- RESULTS -->
+<!-- /RESULTS -->
 
 ## Use
 
