@@ -33,7 +33,8 @@ def main(path, run):
     ]
     lines += [f"| `{name}` | {verdict} | {text} |" for name, verdict, text in rows(report)]
     lines.append("")
-    lines.append(f"Last line of that run: {report['verdict']}")
+    lines.append(f"Verdict of that run: SIGNOFF {report['verdict']} (only SIGNOFF PASS is signed off; "
+                 "every row marked pending is listed with its reason in `signoff/pending`).")
     print("\n".join(lines))
 
 
