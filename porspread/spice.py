@@ -13,8 +13,9 @@ FAILURE = re.compile(r"^\s*(error|fatal)\b|timestep too small|singular matrix|no
                      r"doAnalyses: .*failed|simulation\(s\) aborted|measure .* failed|"
                      r"reducing trtol to 1", re.I | re.M)
 SINGULAR_WARNING = re.compile(r"^Warning: singular matrix:.*$", re.M)
-STEPPING = re.compile(r"^Note: Starting (dynamic gmin|source) stepping$", re.M)
-STEPPING_DONE = re.compile(r"^Note: (Dynamic gmin|Source) stepping completed$", re.M)
+# start and end of a gmin or source stepping; group 1 is set on a start
+STEPPING = re.compile(r"^Note: (?:(Starting) (?:dynamic gmin|source) stepping|"
+                      r"(?:Dynamic gmin|Source) stepping completed)$", re.M)
 
 
 def failure(text):
@@ -39,13 +40,10 @@ def failure(text):
 
 
 def _inside_completed_stepping(text, at):
-    started = [m.end() for m in STEPPING.finditer(text, 0, at)]
-    if not started:
-        return False
-    done_before = [m.end() for m in STEPPING_DONE.finditer(text, 0, at)]
-    if done_before and done_before[-1] > started[-1]:
-        return False
-    return STEPPING_DONE.search(text, at) is not None
+    """True when the last stepping note before `at` is a start and the next one a completion."""
+    before = list(STEPPING.finditer(text, 0, at))
+    after = STEPPING.search(text, at)
+    return bool(before) and before[-1].group(1) is not None and after is not None and after.group(1) is None
 
 
 class SimulationError(RuntimeError):
