@@ -127,10 +127,12 @@ that test is not built yet it says so here, and the missing part stands in
        255 (100 fF a node, Vov 0.25 V, 96 uA), and 3.7 ps with the biases and buffers,
        against 3.0 ps.
      - serious
-     - The line was built with about 170 to 185 fF a node and 155 uA a transition at that
-       corner. The line term is still 3.6 ps, because the 0.55 V limit on the bias diode
-       keeps the starving overdrive low, and the bias network adds more than the plan's
-       1.8 ps (the case proposes 1.5 ps). Still open.
+     - The line was built with more node capacitance and current than the plan's 100 fF
+       and 96 uA (about 180 fF a node, from the block runs in ``doc/design_notes.rst``). The
+       line term is still 3.59 ps and the bias terms 4.56 ps (jitter bench, schematic, CI
+       run of commit 7c1b9d0), because the 0.55 V limit on the bias diode keeps the
+       starving overdrive low, and the bias network adds more than the plan's 1.8 ps (the
+       case proposes 1.5 ps). Still open.
      - ``jitter`` bench at slow, 85 C, code 255: rows ``jitter``, ``jitter_line_budget``
        (line term against the plan's 1.8 ps) and ``jitter_bias_budget`` (bias terms against
        1.8 ps), each in ``signoff/pending`` with its figure; ``supply`` bench (rows
