@@ -143,7 +143,7 @@ def group_rms(log):
 
 def main():
     folder = spice.signoff_setting("dir")
-    code = int(spice.signoff_setting("code"))
+    code = spice.signoff_code()
     vdd = float(spice.signoff_setting("vdd"))
 
     log = spice.run(transient_deck(code, vdd), "transitions", folder)

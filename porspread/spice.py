@@ -58,6 +58,22 @@ def signoff_setting(name):
     return value
 
 
+def whole_code(text, bits=8):
+    """A DAC code handed over as text, such as '255' or '255.0'; anything else is an error."""
+    try:
+        value = float(text)
+    except (TypeError, ValueError) as error:
+        raise ValueError(f"code {text!r} is not a number") from error
+    if not value.is_integer() or not 0 <= value < 2**bits:
+        raise ValueError(f"code {text!r} is not a whole code from 0 to {2**bits - 1}")
+    return int(value)
+
+
+def signoff_code(name="code"):
+    """The bench's code as signoff passes it (signoff prints whole numbers as '255.0')."""
+    return whole_code(signoff_setting(name))
+
+
 def run(deck_text, name, folder):
     """Write a deck into `folder`, run ngspice on it, and return its log.
 

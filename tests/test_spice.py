@@ -2,7 +2,9 @@
 
 from pathlib import Path
 
-from porspread.spice import failure
+import pytest
+
+from porspread.spice import failure, whole_code
 
 LOGS = Path(__file__).parent / "cases" / "ngspice_logs"
 
@@ -37,3 +39,14 @@ def test_trtol_dropped_for_an_xspice_device_fails():
 
 def test_trtol_kept_by_xtrtol_passes():
     assert failure(read("trtol_kept.log")) is None
+
+
+@pytest.mark.parametrize("text, code", [("255", 255), ("255.0", 255), ("0.0", 0), ("128", 128)])
+def test_code_as_signoff_prints_it(text, code):
+    assert whole_code(text) == code
+
+
+@pytest.mark.parametrize("text", ["127.5", "256", "-1", "", "code", "nan"])
+def test_code_that_is_not_whole_fails(text):
+    with pytest.raises(ValueError):
+        whole_code(text)
