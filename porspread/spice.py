@@ -21,9 +21,9 @@ STEPPING = re.compile(r"^Note: (?:(Starting) (?:dynamic gmin|source) stepping|"
 def failure(text):
     """The first line of an ngspice log that shows a failed run, or None.
 
-    A 'singular matrix' warning met inside a gmin or source stepping that ngspice then
-    reports as completed is part of finding the operating point, not a failure: the
-    stepping went round the singular point. Met anywhere else, it fails.
+    A 'singular matrix' warning met inside or just ahead of a gmin or source stepping that
+    ngspice then reports as completed is part of finding the operating point, not a
+    failure: the stepping went round the singular point. Met anywhere else, it fails.
     """
     position = 0
     while True:
@@ -40,10 +40,24 @@ def failure(text):
 
 
 def _inside_completed_stepping(text, at):
-    """True when the last stepping note before `at` is a start and the next one a completion."""
+    """True when the warning at `at` belongs to a gmin or source stepping that completed.
+
+    That is either inside one (the last stepping note before it is a start and the next one
+    a completion) or just ahead of one, where the plain Newton solve that failed hands over
+    to the stepping (the next line that is not blank starts it, and the note after that
+    completes it).
+    """
     before = list(STEPPING.finditer(text, 0, at))
     after = STEPPING.search(text, at)
-    return bool(before) and before[-1].group(1) is not None and after is not None and after.group(1) is None
+    if after is None:
+        return False
+    if after.group(1) is None:
+        return bool(before) and before[-1].group(1) is not None
+    line_end = text.find("\n", at)
+    if line_end < 0 or text[line_end:after.start()].strip():
+        return False
+    following = STEPPING.search(text, after.end())
+    return following is not None and following.group(1) is None
 
 
 class SimulationError(RuntimeError):

@@ -25,6 +25,18 @@ def test_singular_warning_after_the_stepping_fails():
     assert failure(read("after_stepping.log")) == "singular matrix"
 
 
+def test_singular_warning_just_ahead_of_completed_gmin_stepping_passes():
+    assert failure(read("before_stepping.log")) is None
+
+
+def test_singular_warning_ahead_of_stepping_that_never_completes_fails():
+    assert failure(read("before_unfinished.log")) == "singular matrix"
+
+
+def test_singular_warning_apart_from_the_stepping_fails():
+    assert failure(read("apart_from_stepping.log")) == "singular matrix"
+
+
 def test_timestep_too_small_fails_even_after_a_recovered_warning():
     assert failure(read("timestep.log")) == "Timestep too small"
 
