@@ -7,11 +7,16 @@
 * the gate at vss the switch source would sit only one threshold above ground,
 * too low to keep the switch saturated over a 0.55 V output. Each switch that
 * turns on dumps its gate charge into vlow, about 1 uA at one code a cycle, so
-* the level is held by a 20 uA diode and 20 pF.
+* the level is held by a 20 uA diode stack and 20 pF.
+* The switch's gate-source drop falls by about 50 mV from 0 to 85 C, so vlow must
+* rise with temperature. A single long PMOS diode in strong inversion fell
+* instead and left the switches 27 mV into triode at slow, 85 C, 1.08 V. A PMOS
+* and an NMOS diode in weak inversion rise with temperature.
 XMlowcopy lowcopy vbc vdd vdd sg13_lv_pmos w=2u l=2u m=8 ; copies the 2.5 uA vbc diode
 XMlowdiode lowcopy lowcopy vss vss sg13_lv_nmos w=2u l=2u m=8
 XMlowsink vlow lowcopy vss vss sg13_lv_nmos w=2u l=2u m=8
-XMlow vlow vlow vdd vdd sg13_lv_pmos w=1u l=5.2u m=8 ; balances cascode and switch margins at slow, 0 C
+XMlow middle middle vdd vdd sg13_lv_pmos w=8u l=5.2u m=8 ; weak inversion, so vlow rises with temperature
+XMlowstack middle middle vlow vss sg13_lv_nmos w=4u l=1u m=8 ; second diode, brings vlow down to the switch level
 XClow vdd vlow cap_cmim w=115u l=115u ; 20 pF, 3 mV step for the 127 to 128 carry
 
 * predecode
