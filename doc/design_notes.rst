@@ -65,6 +65,57 @@ Jitter above its limit
   about 2.5 times the current and capacitance together, or a higher PMOS overdrive with a
   wider switch. This is not fixed, and the jitter row stands in ``signoff/pending``.
 
+DAC
+---
+
+Dump switches short of headroom at full code
+  At slow, trim word 0, code 255 the dump switches had 36.2 mV of Vds - Vdsat against
+  the 50 mV of ``dac_headroom`` (``dac`` bench, schematic, CI run of commit 3e7b77d). The
+  dump diode was a third of the line's bias diode, which matches the output's voltage at
+  code 128, but at code 255 it carries all 255 steered units and sits higher. It is now
+  half the bias diode (12/1 um), so at code 255 it carries the units that the output
+  carries at code 0 and sits where the output does then. The dac bench at slow now gives
+  58.2 mV, limited by the cascode. At code 128 idump now sits 34 mV below iout at tt and
+  33 mV at slow (operating points, schematic), where the one-third diode matched exactly.
+
+Switches in triode when hot
+  The crossed corners (``make crossed``) showed the DAC switches out of saturation at
+  85 C and 1.08 V: -14.7 mV at fast, 1.08 V and -12.7 mV with slow passives there
+  (``dac`` bench, schematic). Operating points at every process and 0 or 85 C put it on
+  temperature: at trim word 0, code 0 the switch had 83 to 98 mV at 0 C and -15 to -27 mV
+  at 85 C on every process. The switch's gate-source drop falls by about 50 mV from 0 to
+  85 C, and the long PMOS diode that set vlow ran in strong inversion, so vlow fell by
+  30 mV as well. Three attempts were made.
+
+  1. vlow set by other single devices: wider or shorter PMOS diodes (4, 8 and 16 um at
+     5.2 um; 0.5 to 2 um at 1 um; 1 um at 0.5 um), and an NMOS follower from vbc (2 and
+     8 um at 1 um, 2 um at 0.5 um, 0.5 and 1 um at 2 um). The switch level has to sit
+     0.266 V below vbc within 10 mV at every corner. The diodes moved the right way with
+     temperature but sat 0.2 to 0.5 V too high, and the follower's offset moved by 90 to
+     110 mV between the corners.
+  2. Unit sources twice as wide in the DAC and the mirror. The source gained 17 mV and the
+     switch nothing, because vbc and the cascode set the switch's room.
+  3. A PMOS diode (8/5.2 um) and an NMOS diode (4/1 um) in series, both in weak inversion,
+     so vlow rises with temperature. This is the one kept. It gives 60.7 mV at slow,
+     74.6 mV at tt and 69.0 mV at fast (the locked corners), 60.3 mV at slow with fast
+     passives, but 19.4 mV at slow, 26.7 mV at tt and 29.8 mV at fast when at 85 C and
+     1.08 V (``dac`` bench, schematic).
+
+  At slow, 85 C, 1.08 V the source, cascode and switch margins add to about 120 mV, so
+  no switch level gives 50 mV to each of them. The project's row ``dac_headroom_hot_low``
+  holds the case and stands in ``signoff/pending`` with these figures. A fix needs a lower
+  bias diode voltage at hot or devices of lower Vdsat in the stack, which moves the
+  line's range and jitter. The DAC current itself still follows the code there (DNL
+  0.011 LSB, INL 0.010 LSB at slow, 85 C, 1.08 V, no mismatch).
+
+Spread of one element
+  The review asked for one unary element's spread under mismatch (``make
+  review-element``). Two 16-unit elements, each one device instance, were solved at tt over
+  300 seeds with their drains at 0.41 V. Their difference has a sigma of 0.249 %, so one
+  element's is 0.176 %. The unit's threshold and mobility sigma of 0.65 % divided by 4,
+  with the kit's 4 nm width and 2 nm length draws on a 5/6 um device, predicts 0.184 %.
+  The run took about 3.5 CPU minutes.
+
 Input buffer
 ------------
 
