@@ -48,5 +48,38 @@ test: pytest smoke signoff
 	@echo "pending items (signoff/pending):"
 	@cat signoff/pending
 
+# delay line drawn from the kit's PCells; the PNG in doc/ is made from this GDS
+LINE_GDS := $(BUILD)/layout/delay_line.gds
+KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+.PHONY: layout layout-png
+layout: $(LINE_GDS)
+
+$(LINE_GDS): layout/delay_line.py cells/delay_line.spice
+	mkdir -p $(dir $@)
+	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r layout/delay_line.py -rd gds=$@
+
+layout-png: $(LINE_GDS)
+	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r doc/layout_png.py -rd gds=$< -rd png=doc/delay_line.png
+
+signoff typical: layout
+
+# review runs outside CI, each recorded in doc/design_notes.rst
+CROSSINGS := slow_cold_fast_passives,slow_cold_high,slow_hot,fast_hot_low,fast_hot_low_slow_passives
+REVIEW := $(BUILD)/review
+
+.PHONY: crossed review-element review-startup
+crossed: deps rtl
+	-signoff sim review/review.toml dac --corner $(CROSSINGS) --samples 0 --out $(REVIEW)/crossed_dac -j 5
+	-signoff sim review/review.toml duty --corner $(CROSSINGS) --at code=0,255 --samples 0 --out $(REVIEW)/crossed_duty -j 5
+	-signoff sim review/review.toml jitter --corner $(CROSSINGS) --at code=255 --out $(REVIEW)/crossed_jitter -j 5
+	-signoff sim review/review.toml trim --corner $(CROSSINGS) --out $(REVIEW)/crossed_trim -j 5
+
+review-element: deps
+	signoff sim review/review.toml element --corner tt --samples 300 --out $(REVIEW)/element -j 4
+
+review-startup: deps rtl
+	signoff sim review/review.toml startup --corner tt --out $(REVIEW)/startup -j 1
+
 clean:
 	rm -rf $(BUILD)
