@@ -155,6 +155,40 @@ Mismatch of the output stage
   three sigma is about 23 ps against the 20 ps budget. Threshold mismatch of the sense
   inverters against the soft line edges dominates. Not fixed yet.
 
+Layout of the delay line
+------------------------
+
+The line is drawn by ``layout/delay_line.py`` from the kit's PCells (``make layout``). A
+unit cell is 23.6 by 37.8 um. One starved inverter with its half of the keeper is drawn
+once and placed twice, mirrored about the vss rail, so the p path is the top half, the n
+path the bottom half and dp and dn are mirror images. Sixteen cells and a dummy at each
+end form the row, and the bias strip with the two filter capacitors lies under it. The
+line is 424.8 by 89.3 um (37,935 um2). Figures below come from ``signoff run
+signoff/delay_line.toml`` and the ``line`` bench on Magic's extraction (capacitance only).
+
+Kit rules met on the way
+  The first unit cell failed NW.e, pSD.c1 and Pin.f, because taps ran to the cell edge
+  and pin shapes were larger than their pads. Taps now stop 0.3 um inside and the pins
+  are smaller. The 100 by 100 um filter capacitors exceed the kit's largest MIM of
+  5,625 um2, so each is two 100 by 50 um pieces joined on Metal5. The first full line
+  had the second piece's bottom plate open, which LVS found.
+
+Estimated wire loads removed
+  LVS refuses ideal elements, so the estimated wire capacitors of the line are gone from
+  ``cells/delay_line.spice``. The extraction gives 2,175 fF of wiring in all: 15.3 to
+  15.8 fF on each cell output (the estimate was 4 fF), 595 fF on nstarve and 535 fF on
+  pstarve (200 fF estimated), 13.5 and 13.9 fF on dp and dn.
+
+Range of the drawn line
+  With 159 uA and 80 uA into iout (codes 0 and 255 at trim word 8), the first rising
+  edge gives a range of 4.575 ns at tt, 5.175 ns at slow and 4.207 ns at fast at 1.2 V and
+  27 C, against 4.414 ns for the schematic at tt. Each corner costs 57 to 70 CPU seconds
+  on the extracted line and 6.3 s on the schematic.
+
+Cost of the extracted netlist
+  Magic writes every finger as its own device, 2,056 devices against about 230 in the
+  schematic, which makes the line about nine times slower to simulate.
+
 Benches
 -------
 
