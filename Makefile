@@ -62,7 +62,23 @@ $(LINE_GDS): layout/delay_line.py cells/delay_line.spice
 layout-png: $(LINE_GDS)
 	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r doc/layout_png.py -rd gds=$< -rd png=doc/delay_line.png
 
-signoff typical: layout
+# Magic's extraction of the line with its fingers merged, the netlist that benches simulate
+LINE_MERGED := $(BUILD)/layout/delay_line_merged.spice
+LINE_MAGIC := $(BUILD)/layout/delay_line_magic
+
+.PHONY: extracted
+extracted: $(LINE_MERGED)
+
+# Once the configuration names the merged netlist, signoff extract matches that netlist
+# instead of writing Magic's, so Magic's is taken through a copy without the key.
+$(LINE_MERGED): $(LINE_GDS) layout/merge_fingers.py signoff/delay_line.toml
+	mkdir -p $(LINE_MAGIC)
+	grep -v '^extracted' signoff/delay_line.toml > $(LINE_MAGIC).toml
+	signoff extract $(LINE_MAGIC).toml delay_line --to $(LINE_MAGIC) --out $(LINE_MAGIC)/magic
+	$(PYTHON) layout/merge_fingers.py $(LINE_MAGIC)/delay_line.spice $@
+	signoff extract signoff/delay_line.toml delay_line --out $(LINE_MAGIC)/match
+
+signoff typical: layout extracted
 
 # review runs outside CI, each recorded in doc/design_notes.rst
 CROSSINGS := slow_cold_fast_passives,slow_cold_high,slow_hot,fast_hot_low,fast_hot_low_slow_passives
