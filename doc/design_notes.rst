@@ -187,7 +187,26 @@ Range of the drawn line
 
 Cost of the extracted netlist
   Magic writes every finger as its own device, 2,056 devices against about 230 in the
-  schematic, which makes the line about nine times slower to simulate.
+  schematic, which makes the line about nine times slower to simulate. The benches
+  therefore simulate ``build/layout/delay_line_merged.spice`` (``make extracted``), in
+  which ``layout/merge_fingers.py`` folds the parallel fingers of each device back into
+  one device with ``m`` copies of a finger. Each finger's drain and source areas go to the
+  net that finger has on that side, and every capacitor passes through. The merged
+  netlist has 230 devices and the same 2,175 fF.
+
+  Written as one device with ``ng`` fingers instead, the line read about 3 % fast,
+  because the kit's models divide the outer gate fringe capacitance by ``ng``. At device
+  level four separate 2/0.13 um fingers gave 4.0 fF of gate-source overlap against
+  2.80 fF for one ``ng = 4`` device, with equal current and junction capacitance. Written
+  as ``m`` copies the merged line agrees with Magic's per-finger netlist within 0.45 %
+  at every corner at the bench's settings (reltol 1e-3), and within 0.14 ps with reltol
+  1e-4 and a 10 ps step, at about an eighth of the CPU. Note that the schematic uses
+  ``ng`` and so carries the smaller fringe.
+
+  On the whole core (``duty`` bench, tt, code 128) the extracted line costs 12 % more CPU
+  than the schematic (37.2 s against 33.1 s) and is 0.42 ns slower through the core
+  (8.246 against 7.829 ns).
+
 
 Benches
 -------
