@@ -104,21 +104,23 @@ def main():
     time = table["time"]
     worst = {node: longest_mid_rail(time, table[f"v({node})"], vdd) for node in NODES}
     rising, falling = edges.crossings(time, table["v(clk_out)"], vdd / 2)
-    early = rising[rising < IREF_ON_NS * 1e-9].size + falling[falling < IREF_ON_NS * 1e-9].size
-    if rising.size < 3:
-        raise spice.SimulationError("clk_out did not start after iref arrived")
-    periods = np.diff(rising)
+    before = IREF_ON_NS * 1e-9
+    early = rising[rising < before].size + falling[falling < before].size
+    late_rising = rising[rising >= before]
+    periods = np.diff(late_rising)
     settled = np.nonzero(np.abs(periods / macro.PERIOD - 1) <= SPREAD)[0]
 
     spice.run(bias_deck(), "bias", folder)
     bias = spice.read_table(folder / "bias.txt", ["time", "i(viout)"])
-    current = -bias["i(viout)"]
+    current = bias["i(viout)"]
     final = current[-1]
     # the line's delay goes as 1/I, so a current error e moves a delay of about 8 ns by 8 ns * e
     error = np.abs(current / final - 1)
     after = bias["time"] > 1.01e-6
-    outside = np.nonzero(after & (error > 0.01))[0]
-    settle_1pct = bias["time"][outside[-1]] - 1e-6 if outside.size else 0.0
+    settle = {}
+    for share in (0.5, 0.1, 0.01):
+        outside = np.nonzero(after & (error > share))[0]
+        settle[share] = bias["time"][outside[-1]] - 1e-6 if outside.size else 0.0
     late = bias["time"] > bias["time"][-1] - 50e-6
     drift = (current[late][-1] - current[late][0]) / final
 
@@ -126,12 +128,14 @@ def main():
         print(f"mid_rail_{node.split('.')[-1]}_ns = {value * 1e9:.2f}")
     print(f"mid_rail_ns = {max(worst.values()) * 1e9:.2f}")
     print(f"edges_before_iref = {early}")
-    print(f"first_edge_after_iref_ns = {(rising[0] - IREF_ON_NS * 1e-9) * 1e9:.1f}")
+    print(f"rising_edges_after_iref = {late_rising.size}")
     print(f"periods_in_spread = {settled.size}")
     if settled.size:
-        print(f"first_period_in_spread_ns = {(rising[settled[0] + 1] - IREF_ON_NS * 1e-9) * 1e9:.1f}")
+        print(f"first_period_in_spread_ns = {(late_rising[settled[0] + 1] - before) * 1e9:.1f}")
     print(f"iout_final_ua = {final * 1e6:.3f}")
-    print(f"iout_settle_1pct_us = {settle_1pct * 1e6:.1f}")
+    print(f"iout_settle_50pct_us = {settle[0.5] * 1e6:.1f}")
+    print(f"iout_settle_10pct_us = {settle[0.1] * 1e6:.1f}")
+    print(f"iout_settle_1pct_us = {settle[0.01] * 1e6:.1f}")
     print(f"iout_drift_last_50us_pct = {100 * drift:.4f}")
     return 0
 
