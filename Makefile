@@ -30,7 +30,7 @@ $(BUILD)/rtl/modgen_smoke.vvp: rtl/modgen.sv tests/rtl/modgen_smoke.sv
 
 smoke: $(BUILD)/rtl/modgen_smoke.vvp
 	vvp -n $< | tee $(BUILD)/rtl/smoke.log
-	grep -q "^4 passed, 0 failed" $(BUILD)/rtl/smoke.log
+	grep -q "^7 passed, 0 failed" $(BUILD)/rtl/smoke.log
 
 pytest: deps
 	$(PYTHON) -m pytest -q tests
@@ -47,6 +47,13 @@ signoff: deps rtl
 test: pytest smoke signoff
 	@echo "pending items (signoff/pending):"
 	@cat signoff/pending
+
+# long supply run at 50 kHz, recorded beside the bench's short one (typical only)
+SUPPLY_LONG_OUT ?= $(BUILD)/supply-long
+
+.PHONY: supply-long
+supply-long: deps rtl
+	PORSPREAD_SUPPLY=long signoff sim signoff/porspread.toml supply --corner tt --out $(SUPPLY_LONG_OUT) -j 1
 
 # delay line drawn from the kit's PCells; the PNG in doc/ is made from this GDS
 LINE_GDS := $(BUILD)/layout/delay_line.gds

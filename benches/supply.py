@@ -1,5 +1,10 @@
-"""supply bench: average supply current of the macro in ramp mode at 50 kHz."""
+"""supply bench: average supply current of the macro in ramp mode, over whole cycles after settling.
 
+The bench runs 30 cycles at 500 kHz. With PORSPREAD_SUPPLY=long in the environment it runs
+the long 200-cycle check at 50 kHz instead (make supply-long).
+"""
+
+import os
 import sys
 from pathlib import Path
 
@@ -9,28 +14,41 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from porspread import spice, trim, macro  # noqa: E402
 
-CYCLES = 200
+# rate word, cycles averaged
+RUNS = {"short": (3, 30), "long": (0, 200)}
 RELEASE_NS = 25.0
 RAMP_NS = 15.0            # ramp is high before reset ends, so the profile starts at once
 SETTLE_NS = 100.0
 
 
+def window_mean(time, values, start, stop):
+    """Time average of a waveform between two instants, interpolated at both ends."""
+    if time[0] > start or time[-1] < stop * (1 - 1e-9):
+        raise spice.SimulationError(f"the run ends at {time[-1] * 1e9:.3f} ns, before {stop * 1e9:.3f} ns")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate([[start], time[inside], [stop]])
+    samples = np.interp(points, time, values)
+    return float(np.trapezoid(samples, points) / (stop - start))
+
+
 def main():
+    length = os.environ.get("PORSPREAD_SUPPLY", "short")
+    if length not in RUNS:
+        raise ValueError(f"PORSPREAD_SUPPLY={length} is neither short nor long")
+    rate, cycles = RUNS[length]
     folder = spice.signoff_setting("dir")
-    stop = CYCLES * 10.0 + SETTLE_NS
+    period_ns = macro.PERIOD * 1e9
+    stop = SETTLE_NS + cycles * period_ns
     saves = ["i(vvdd)", "i(vcore_vddd)"]
-    deck = macro.ramp_deck(trim.START_WORD, stop, 0, 0, RELEASE_NS, [RAMP_NS], saves)
-    spice.run(deck, "supply", folder)
+    deck = macro.ramp_deck(trim.START_WORD, stop, rate, 0, RELEASE_NS, [RAMP_NS], saves)
+    spice.run(deck, f"supply_{length}", folder)
     table = spice.read_table(Path(folder) / "edges.txt", ["time"] + saves)
 
-    time = table["time"]
-    window = time >= SETTLE_NS * 1e-9
-    span = time[window][-1] - time[window][0]
-    if span < (CYCLES - 1) * 10e-9:
-        raise spice.SimulationError("the run is shorter than the averaging window")
-    analog = -np.trapezoid(table["i(vvdd)"][window], time[window]) / span
-    logic = np.trapezoid(table["i(vcore_vddd)"][window], time[window]) / span
+    analog = -window_mean(table["time"], table["i(vvdd)"], SETTLE_NS * 1e-9, stop * 1e-9)
+    logic = window_mean(table["time"], table["i(vcore_vddd)"], SETTLE_NS * 1e-9, stop * 1e-9)
 
+    print(f"rate = {rate}")
+    print(f"cycles = {cycles}")
     print(f"analog_ma = {analog * 1e3:.4f}")
     print(f"core_vddd_ma = {logic * 1e3:.4f}")
     print(f"idd_ma = {(analog + logic) * 1e3:.4f}")

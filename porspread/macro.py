@@ -57,10 +57,11 @@ def core_instance():
 FILTERED_GATES = ("xcore.xline.nstarve", "xcore.xline.pstarve")
 
 
-def held_deck(word, code, cycles, vdd=None, temp=None, start=None):
+def held_deck(word, code, cycles, vdd=None, temp=None, start=None, max_step=MAX_STEP):
     """Deck of the core at a held code and trim word, writing clk_in, clk_out and the gates.
 
-    `start` maps filtered gate nodes to the voltages they begin the transient at.
+    `start` maps filtered gate nodes to the voltages they begin the transient at, and
+    `max_step` is the largest time step.
     """
     initial = "\n".join(f".ic v({node})={value:.6f}" for node, value in (start or {}).items())
     gates = " ".join(f"v({node})" for node in FILTERED_GATES)
@@ -73,7 +74,7 @@ def held_deck(word, code, cycles, vdd=None, temp=None, start=None):
 {initial}
 {TRANSIENT}
 .save v(clk_in) v(clk_out) {gates}
-.tran {MAX_STEP} {cycles * PERIOD * 1e9:.1f}n
+.tran {max_step} {cycles * PERIOD * 1e9:.1f}n 0 {max_step}
 .control
 set num_threads=1
 set wr_singlescale
@@ -154,6 +155,39 @@ def trim_search(folder, vdd=1.2, temp=27):
     return trim.choose(ranges), ranges
 
 
+def gate_means(folder, name, start_ns, stop_ns):
+    """Mean filtered gate voltages over a time window of a held run's edges.txt."""
+    columns = [f"v({node})" for node in FILTERED_GATES]
+    table = spice.read_table(Path(folder) / name, ["time"] + columns)
+    inside = (table["time"] >= start_ns * 1e-9) & (table["time"] <= stop_ns * 1e-9)
+    time = table["time"][inside]
+    if time.size < 3:
+        raise spice.SimulationError(f"{name} has too few points between {start_ns} and {stop_ns} ns")
+    span = time[-1] - time[0]
+    means = {node: float(np.trapezoid(table[column][inside], time) / span)
+             for node, column in zip(FILTERED_GATES, columns)}
+    return means, {node: float(table[column][0]) for node, column in zip(FILTERED_GATES, columns)}
+
+
+def running_start(folder, word, code, vdd=None, temp=None, cycles=3, max_step=MAX_STEP):
+    """Filter start values that leave the gates at their running level, refined once.
+
+    A run from the operating point gives the resting level and the kick, as in
+    settled_start but averaged over whole cycles. A second run from those start values
+    measures what is left of the kick, and the returned values remove it as well. Each
+    run lasts `cycles` cycles and the averages skip the first. The runs take the same
+    largest step as the deck the values are for, because the kick depends on it.
+    """
+    window = (PERIOD * 1e9, cycles * PERIOD * 1e9)
+    spice.run(held_deck(word, code, cycles, vdd, temp, max_step=max_step), f"kick_w{word}_c{code}", folder)
+    running, resting = gate_means(folder, "edges.txt", *window)
+    start = {node: resting[node] - (running[node] - resting[node]) for node in FILTERED_GATES}
+
+    spice.run(held_deck(word, code, cycles, vdd, temp, start, max_step), f"kick_check_w{word}_c{code}", folder)
+    running, _ = gate_means(folder, "edges.txt", *window)
+    return {node: start[node] - (running[node] - resting[node]) for node in FILTERED_GATES}
+
+
 VVP = ROOT / "build" / "rtl" / "modgen_cosim.vvp"
 
 
@@ -188,17 +222,24 @@ Alogic_out [{' '.join(f'd_code{k}' for k in range(7, -1, -1))}] [{' '.join(f'q_c
 """ + "\n".join(f"xcodebuf{k} code{k} q_code{k} vddd 0 sg13g2_buf_1" for k in range(8)) + "\n"
 
 
-def ramp_deck(word, stop_ns, rate, hold_code, release_ns, ramp_edges_ns, saves, vdd=None, temp=None):
-    """Deck of the core driven by the generator, writing clk_in, clk_out and `saves`."""
+def ramp_deck(word, stop_ns, rate, hold_code, release_ns, ramp_edges_ns, saves, vdd=None, temp=None,
+              start=None, max_step=MAX_STEP):
+    """Deck of the core driven by the generator, writing clk_in, clk_out and `saves`.
+
+    `start` maps filtered gate nodes to their start voltages, and `max_step` is the
+    largest time step.
+    """
+    initial = "\n".join(f".ic v({node})={value:.6f}" for node, value in (start or {}).items())
     return f"""porspread core in ramp mode
 {header()}
 {conditions(vdd, temp)}
 {bit_sources('trim', word, 4, '{vddd}')}
 {generator(rate, hold_code, release_ns, ramp_edges_ns)}
 {core_instance()}
+{initial}
 {TRANSIENT}
 .save v(clk_in) v(clk_out) {' '.join(saves)}
-.tran {MAX_STEP} {stop_ns}n
+.tran {max_step} {stop_ns}n 0 {max_step}
 .control
 set num_threads=1
 {KEEP_TRTOL}

@@ -2,7 +2,7 @@
 // A double accumulator makes the delay code parabolic: the first accumulator walks a
 // triangle of slope step, and the second integrates it, so the output frequency follows
 // a triangle of quarter period N cycles. Reset loads hold_code and reads rate; after
-// reset with ramp high the code walks to 0 at one code every 5 cycles and then the profile
+// reset with ramp high the code walks to 0 at one code every 7 cycles and then the profile
 // starts at its lower vertex. Dropping ramp freezes everything.
 `timescale 1ns / 1ps
 
@@ -20,7 +20,7 @@ module modgen (
     // profile spans exactly 0 to 255 without touching the saturation.
     localparam int FRACTION  = 20;
     localparam int STEP_BASE = 1070;
-    localparam int WALK_CYCLES = 5;
+    localparam int WALK_CYCLES = 7;
 
     logic [1:0]  reset_sync;
     logic        running;
@@ -48,8 +48,8 @@ module modgen (
         case (rate_held)
             2'd0:    begin quarter_length = 9'd500; step = 23'(STEP_BASE);      end
             2'd1:    begin quarter_length = 9'd250; step = 23'(STEP_BASE * 4);  end
-            2'd2:    begin quarter_length = 9'd125; step = 23'(STEP_BASE * 16); end
-            default: begin quarter_length = 9'd100; step = 23'(STEP_BASE * 25); end
+            2'd2:    begin quarter_length = 9'd100; step = 23'(STEP_BASE * 25);  end
+            default: begin quarter_length = 9'd50;  step = 23'(STEP_BASE * 100); end
         endcase
     end
 

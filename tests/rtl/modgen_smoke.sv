@@ -1,7 +1,9 @@
-// Smoke test: the code spans 0 to 255 once per half period at every rate.
+// Smoke test of the generator: span and step at every rate, the walk to code 0, and the freeze.
 `timescale 1ns / 1ps
 
 module modgen_smoke;
+
+    localparam int WALK_CYCLES = 7;
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b0;
@@ -9,24 +11,41 @@ module modgen_smoke;
     logic [1:0] rate = 2'd0;
     logic [7:0] hold_code = 8'd0;
     logic [7:0] code;
+    int         passed = 0;
     int         failures = 0;
 
     modgen dut (.*);
 
     always #5 clk = ~clk;
 
+    task automatic check(input bit ok, input string message);
+        if (ok) begin
+            passed++;
+            $display("%s", message);
+        end else begin
+            failures++;
+            $display("FAIL %s", message);
+        end
+    endtask
+
+    // reset with the given pins, then release on a clock
+    task automatic restart(input logic [1:0] rate_word, input logic [7:0] held, input logic ramp_level);
+        rst_n = 1'b0;
+        rate = rate_word;
+        hold_code = held;
+        ramp = ramp_level;
+        repeat (3) @(posedge clk);
+        #1 rst_n = 1'b1;
+        repeat (2) @(posedge clk);
+        #1;
+    endtask
+
     task automatic run_rate(input logic [1:0] rate_word, input int quarter, input int step_bound);
         int low;
         int high;
         int largest_step;
         int previous;
-        rst_n = 1'b0;
-        rate = rate_word;
-        ramp = 1'b1;
-        repeat (3) @(posedge clk);
-        #1 rst_n = 1'b1;
-        repeat (2) @(posedge clk);
-        #1;
+        restart(rate_word, 8'd0, 1'b1);
         low = code;
         high = code;
         previous = code;
@@ -40,21 +59,94 @@ module modgen_smoke;
             if (previous - int'(code) > largest_step) largest_step = previous - int'(code);
             previous = code;
         end
-        if (low != 0 || high != 255 || code !== 8'd0 || largest_step > step_bound) begin
-            $display("FAIL rate %0d: code spans %0d to %0d, ends at %0d, largest step %0d",
-                     rate_word, low, high, code, largest_step);
-            failures++;
-        end else begin
-            $display("rate %0d: code spans %0d to %0d, largest step %0d", rate_word, low, high, largest_step);
+        check(low == 0 && high == 255 && code === 8'd0 && largest_step <= step_bound,
+              $sformatf("rate %0d: code spans %0d to %0d, ends at %0d, largest step %0d (bound %0d)",
+                        rate_word, low, high, code, largest_step, step_bound));
+    endtask
+
+    // from a held code with ramp high, one code down every WALK_CYCLES cycles
+    task automatic run_walk(input logic [7:0] held);
+        int since_change;
+        int steps;
+        int wrong_pace;
+        int wrong_step;
+        int previous;
+        restart(2'd3, held, 1'b1);
+        previous = code;
+        since_change = 0;
+        steps = 0;
+        wrong_pace = 0;
+        wrong_step = 0;
+        repeat ((int'(held) + 1) * WALK_CYCLES) begin
+            if (code == 8'd0) break;
+            @(posedge clk);
+            #1;
+            since_change++;
+            if (code != 8'(previous)) begin
+                if (int'(code) != previous - 1) wrong_step++;
+                if (since_change != WALK_CYCLES) wrong_pace++;
+                since_change = 0;
+                steps++;
+                previous = code;
+            end
         end
+        check(code == 8'd0 && steps == int'(held) && wrong_pace == 0 && wrong_step == 0,
+              $sformatf("walk from %0d: %0d steps to code %0d, %0d off the %0d-cycle pace, %0d not one code",
+                        held, steps, code, wrong_pace, WALK_CYCLES, wrong_step));
+    endtask
+
+    // dropping ramp freezes the profile, and pins other than ramp are ignored outside reset
+    task automatic run_freeze();
+        localparam int LENGTH = 400;
+        localparam int FREEZE_AT = 130;
+        localparam int FREEZE_CYCLES = 37;
+        logic [7:0] reference [LENGTH];
+        logic [7:0] frozen;
+        int mismatches;
+        int moved;
+        int index;
+
+        restart(2'd3, 8'd0, 1'b1);
+        for (index = 0; index < LENGTH; index++) begin
+            reference[index] = code;
+            @(posedge clk);
+            #1;
+        end
+
+        restart(2'd3, 8'd0, 1'b1);
+        mismatches = 0;
+        moved = 0;
+        for (index = 0; index < LENGTH; index++) begin
+            if (code !== reference[index]) mismatches++;
+            if (index == FREEZE_AT) begin
+                ramp = 1'b0;
+                rate = 2'd0;
+                hold_code = 8'd200;
+                frozen = code;
+                repeat (FREEZE_CYCLES) begin
+                    @(posedge clk);
+                    #1;
+                    if (code !== frozen) moved++;
+                end
+                ramp = 1'b1;
+            end
+            @(posedge clk);
+            #1;
+        end
+        check(mismatches == 0 && moved == 0,
+              $sformatf("freeze for %0d cycles at code %0d: %0d cycles moved, %0d codes off the unfrozen run",
+                        FREEZE_CYCLES, frozen, moved, mismatches));
     endtask
 
     initial begin
         run_rate(2'd0, 500, 1);
         run_rate(2'd1, 250, 2);
-        run_rate(2'd2, 125, 3);
-        run_rate(2'd3, 100, 4);
-        $display("%0d passed, %0d failed", 4 - failures, failures);
+        run_rate(2'd2, 100, 3);
+        run_rate(2'd3, 50, 6);
+        run_walk(8'd20);
+        run_walk(8'd255);
+        run_freeze();
+        $display("%0d passed, %0d failed", passed, failures);
         $finish;
     end
 

@@ -1,0 +1,39 @@
+import re
+
+from porspread import macro
+
+
+def test_ramp_deck_carries_start_values_and_largest_step(monkeypatch):
+    monkeypatch.setattr(macro, "header", lambda: "* header\n")
+    start = {node: 0.5 for node in macro.FILTERED_GATES}
+    deck = macro.ramp_deck(6, 100.0, 3, 0, 25.0, [45.0], [], start=start, max_step="20p")
+    assert re.search(r"^\.tran 20p 100\.0n 0 20p$", deck, re.M)
+    for node in macro.FILTERED_GATES:
+        assert f".ic v({node})=0.500000" in deck
+    assert "set xtrtol=" in deck and "set num_threads=1" in deck
+
+
+def test_ramp_deck_defaults_to_the_adaptive_step(monkeypatch):
+    monkeypatch.setattr(macro, "header", lambda: "* header\n")
+    deck = macro.ramp_deck(8, 100.0, 0, 0, 25.0, [15.0], [])
+    assert re.search(rf"^\.tran {macro.MAX_STEP} 100\.0n 0 {macro.MAX_STEP}$", deck, re.M)
+    assert ".ic" not in deck
+
+
+def test_held_deck_takes_the_same_largest_step(monkeypatch):
+    monkeypatch.setattr(macro, "header", lambda: "* header\n")
+    assert re.search(r"^\.tran 50p 30\.0n 0 50p$", macro.held_deck(6, 0, 3, max_step="50p"), re.M)
+    assert re.search(rf"^\.tran {macro.MAX_STEP} 50\.0n 0 {macro.MAX_STEP}$", macro.held_deck(6, 0, 5), re.M)
+
+
+def test_gate_means_average_over_the_window(tmp_path):
+    columns = ["time"] + [f"v({node})" for node in macro.FILTERED_GATES]
+    rows = [" ".join(columns)]
+    for k in range(101):
+        t = k * 1e-9
+        rows.append(f"{t:.6e} {0.4 + 0.001 * (k >= 50):.6f} {0.6:.6f}")
+    (tmp_path / "edges.txt").write_text("\n".join(rows) + "\n")
+    means, first = macro.gate_means(tmp_path, "edges.txt", 60.0, 100.0)
+    assert abs(means[macro.FILTERED_GATES[0]] - 0.401) < 1e-9
+    assert abs(means[macro.FILTERED_GATES[1]] - 0.6) < 1e-9
+    assert first[macro.FILTERED_GATES[0]] == 0.4
