@@ -233,15 +233,89 @@ Operating-point warning read as a failure
   gmin or source stepping that ngspice reports as completed, and fails it anywhere else.
 
 Held stretch of the ramp run creeps, and the reversal count reads the creep
-  In the CI run of commit 3e7b77d (schematic, all three corners) the ramp swing met its
-  rows (5.1414 ns at tt), but the rising delays at the held code 0 rose by 17.2 ps over
-  seven edges at tt (45.8 ps at fast) against the plan's 0.03 ps, and 31 to 42 reversals
-  beyond 0.1 ps were counted. At tt every rising reversal is 0.3 to 19 ps and falls where
-  the code holds or moves by one code. Cause: the ramp deck starts its bias filters at the
-  operating point, so the bias kick that the trim decks cancel with their filter start
-  values (``settled_start``) is still settling, and at reltol 1e-3 with trtol 30 a single
-  edge moves by several ps. The same creep puts the ramp swing 1.66 % above the trim
-  range (row ``ramp_against_trim``). Fix not made yet: start the ramp deck's filters at
-  their running level and hold code 0 for longer before the ramp, then tighten the
-  tolerances over the held stretches until they repeat within 0.03 ps. The rows stay in
-  ``signoff/pending`` with these figures.
+  In the CI run of commit 3e7b77d (schematic, all three corners) the rising delays at the
+  held code 0 rose by 17.2 ps over seven edges at tt (45.8 ps at fast) against 0.03 ps,
+  and 31 to 42 reversals beyond 0.1 ps were counted. The ramp deck started its bias
+  filters at the operating point, so the start-up kick was still settling, and on the
+  adaptive step a single edge moves by several ps wherever a breakpoint or a change of
+  step falls while the edge is in the line. The fix is below.
+
+The ramp bench on a fixed step
+  We first tried a time grid over the held stretch and the rising half only, made by a
+  bench source whose breakpoints fall on the grid. It repeated far worse than one fixed
+  step over the whole deck. At every breakpoint ngspice drops to first order and cuts the
+  next step to a tenth of the smaller of the last step and the gap to the next
+  breakpoint, so each grid interval takes four or five steps whose pattern depends on the
+  history. Changing from the adaptive step to the grid also changes the level at which
+  the bias filters settle, and they then re-settle at 0.2 to 0.6 ps a cycle. The bench
+  therefore runs the whole deck on a fixed 50 ps largest step, filter start values
+  included (``running_start``, averaged over whole cycles and refined by a second run at
+  the deck's own step). The held stretch ends before ramp rises, because a breakpoint
+  while an edge is in the line moved that edge by 3.8 ps.
+
+  Measured at tt on the line before its bias was replaced (trim word 6, ramp low, 60
+  settling cycles, then 14 held edges at code 0; CPU measured with the machine loaded,
+  so about 20 % uncertain):
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Stepping of the held stretch
+       - CPU a cycle
+       - Points a cycle
+       - Repeat over 7 edges
+       - Largest second difference
+     * - adaptive, 100 ps largest, whole run
+       - 3.7 s
+       - 122
+       - 0.0015 ps
+       - 0.002 ps
+     * - breakpoint grid of 100 ps from 600 ns, points on the clock corners
+       - about 9 s
+       - 460
+       - 2.59 ps
+       - 10.9 ps
+     * - breakpoint grid of 100 ps, points half a step off
+       - about 3.6 s
+       - 472
+       - 1.42 ps
+       - 1.48 ps
+     * - breakpoint grid of 50 ps, half a step off
+       - about 10 s
+       - 915
+       - 4.35 ps
+       - 0.48 ps
+     * - fixed 20 ps, whole run, start values from adaptive runs
+       - 8.2 s
+       - 512
+       - 1.04 ps (drift)
+       - 0.035 ps
+     * - fixed 50 ps, whole run, start values at 50 ps
+       - 4.8 s
+       - 215
+       - 0.0062 ps
+       - 0.00006 ps
+
+  Over the whole ramp deck (same line, word 6, no trim) the adaptive step gave 9
+  reversals of up to 8.4 ps and a swing of 5.0539 ns, a fixed 20 ps step 4 reversals
+  and 5.0372 ns with a steady drift of -0.25 ps a cycle whose cause we have not found,
+  and a fixed 50 ps step 3 reversals and 4.9784 ns. The swing itself moves with the step,
+  by 1.5 % between these three, which is why ``ramp_against_trim`` (0.3 %) still misses:
+  the trim range comes from held decks on the adaptive step.
+
+  On the new line (schematic, ``signoff sim`` of the working tree, 60 settling cycles) the
+  bench gave at tt a swing of 5.0258 ns, no reversal, a repeat of 0.0016 ps and 30.4 CPU
+  minutes. At slow the held stretch still drifted by -0.006 ps a cycle (repeat
+  0.0517 ps), so the settling is now 90 cycles. At fast the held delays follow a
+  three-cycle pattern of 0.04 ps (repeat 0.0919 ps), which we read as the step pattern
+  locking onto a three-cycle orbit. The reversals at slow (3) and fast (1) are falling
+  edges at the first two or three code steps, -0.9 to -1.7 ps next to +2 to +3 ps steps,
+  where the code bridges' breakpoints land while a falling edge is in the line. These
+  rows stay in ``signoff/pending``.
+
+Supply current as a short run
+  The supply current hardly depends on the code, so the bench runs 30 cycles at 500 kHz
+  after 100 ns and averages over whole cycles. At tt it reads 1.2452 mA in 124 CPU s,
+  and the long run at 50 kHz (``make supply-long``, 200 cycles, 647 CPU s) reads
+  1.2437 mA, 1.5 uA lower (schematic, trim word 8). Slow reads 1.1149 mA and fast
+  1.4601 mA.
