@@ -87,11 +87,16 @@ $(LINE_MERGED): $(LINE_GDS) layout/merge_fingers.py signoff/delay_line.toml
 
 signoff typical: layout extracted
 
+# seeded-noise check of the jitter bench's line formula at slow, 85 C, code 255 (about an hour of CPU)
+.PHONY: jitter-calibration
+jitter-calibration: deps
+	$(PYTHON) benches/jitter_calibration.py $(BUILD)/jitter_calibration --jobs 2
+
 # review runs outside CI, each recorded in doc/design_notes.rst
 CROSSINGS := slow_cold_fast_passives,slow_cold_high,slow_hot,fast_hot_low,fast_hot_low_slow_passives
 REVIEW := $(BUILD)/review
 
-.PHONY: crossed review-element review-startup
+.PHONY: crossed review-element review-startup review-walk review-steps
 crossed: deps rtl
 	-signoff sim review/review.toml dac --corner $(CROSSINGS) --samples 0 --out $(REVIEW)/crossed_dac -j 5
 	-signoff sim review/review.toml duty --corner $(CROSSINGS) --at code=0,255 --samples 0 --out $(REVIEW)/crossed_duty -j 5
@@ -103,6 +108,12 @@ review-element: deps
 
 review-startup: deps rtl
 	signoff sim review/review.toml startup --corner tt --out $(REVIEW)/startup -j 1
+
+review-walk: deps rtl
+	signoff sim review/review.toml walk --corner tt --out $(REVIEW)/walk -j 1
+
+review-steps: deps rtl
+	signoff sim review/review.toml steps --corner tt --at window=0,1,2 --out $(REVIEW)/steps -j 3
 
 clean:
 	rm -rf $(BUILD)

@@ -24,51 +24,30 @@ XMkeeper_nstarve kbottom nstarve vss vss sg13_lv_nmos w=12u l=1u ng=6 ; quarter 
 * node load
 XCloadp outp vss cap_cmim w=8.6u l=8.6u ; sets 5.0 ns range at tt
 XCloadn outn vss cap_cmim w=8.6u l=8.6u ; sets 5.0 ns range at tt
-Cwoutp outp vss 4f ; estimated wire
-Cwoutn outn vss 4f ; estimated wire
 .ends delay_line_cell
 
 .subckt delay_line_bias iout idump nstarve pstarve vdd vss
 
 * bias and dump diodes
 XMbias iout iout vss vss sg13_lv_nmos w=24u l=1u ng=12 ; 0.53 V at 212 uA, slow 0 C
-XMdump idump idump vss vss sg13_lv_nmos w=8u l=1u ng=4 ; one third, matches at code 128
+XMdump idump idump vss vss sg13_lv_nmos w=12u l=1u ng=6 ; half the bias diode, for the dump switch headroom at code 255
 
 * PMOS bias copy
-* The PMOS diode carries a fixed 1/12 of iout plus a trimmed share of a 1/4 tail.
-* A quarter-size replica inverter, its switches driven from 1/8 and 7/8 of vdd
-* as in mid-transition, is held at vdd/2 by the trim pair. We need this because
-* a plain mirror let the PMOS to NMOS current ratio move by 20 % over corners and
-* codes (channel-length modulation at low overdrive), and the rising and falling
-* edges moved apart with it.
-XMcopy pdiode iout vss vss sg13_lv_nmos w=2u l=1u ng=1 ; fixed 1/12 of iout
-XMtail tail iout vss vss sg13_lv_nmos w=6u l=1u ng=3 ; trim range 1/4 of iout
-XMtrim pdiode reference tail vss sg13_lv_nmos w=16u l=0.5u ng=4 ; wide, keeps tail saturated
-XMsense vdd replica tail vss sg13_lv_nmos w=16u l=0.5u ng=4 ; matches trim device
-XMpdiode pdiode pdiode vdd vdd sg13_lv_pmos w=7.3u l=0.5u ng=2 ; trim near mid-range at tt
-XMreplica_pstarve replica_top pstarve vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4 ; quarter of main starve
-XMreplica_pswitch replica lower replica_top vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; quarter of main switch
-XMreplica_nswitch replica upper replica_bottom vss sg13_lv_nmos w=2u l=0.13u ng=1 ; quarter of main switch
-XMreplica_nstarve replica_bottom nstarve vss vss sg13_lv_nmos w=12u l=1u ng=6 ; quarter of main starve
-
-* reference taps at 7/8, 1/2 and 1/8 of vdd
-XRtop vdd upper vss rppd w=0.5u l=37.5u b=0 ; 8 uA divider
-XRupper upper reference vss rppd w=0.5u l=112.5u b=0 ; three times the end legs
-XRlower reference lower vss rppd w=0.5u l=112.5u b=0 ; three times the end legs
-XRbottom lower vss vss rppd w=0.5u l=37.5u b=0 ; 8 uA divider
+* A plain copy of iout into a long PMOS diode. It replaces a trim loop whose noise was
+* most of the jitter figure. Duty and skew hold without it at every corner and code.
+XMcopy pdiode iout vss vss sg13_lv_nmos w=48u l=1u ng=24 ; twice the bias diode, halves the copy's relative noise
+XMpdiode pdiode pdiode vdd vdd sg13_lv_pmos w=82.4u l=0.5u ng=16 ; about the starving device, equal currents at tt, code 128
 
 * bias filters
 * Both time constants count the starving gates (15 to 18 pF a rail) and come
-* out between 140 and 180 ns at every corner and code.
-XRn iout nstarve vss rppd w=2u l=30u b=0 ; 4 kohm
-XCn nstarve vss cap_cmim w=100u l=100u ; 15 pF
-XRp pdiode pstarve vss rppd w=2u l=30u b=0 ; 4 kohm, same as NMOS side
-XCp pstarve vdd cap_cmim w=100u l=100u ; to vdd, follows supply
-Cwiout iout vss 50f ; estimated wire
-Cwidump idump vss 50f ; estimated wire
-Cwpdiode pdiode vss 50f ; estimated wire
-Cwnstarve nstarve vss 200f ; estimated wire
-Cwpstarve pstarve vss 200f ; estimated wire
+* out between 130 and 180 ns at every corner and code. Two capacitors a rail halve
+* the resistors' kT/C noise power, which the jitter estimate charges to the bias.
+XRn iout nstarve vss rppd w=2u l=18u b=0 ; 2.4 kohm
+XCn1 nstarve vss cap_cmim w=100u l=100u ; 15 pF
+XCn2 nstarve vss cap_cmim w=100u l=100u ; 15 pF
+XRp pdiode pstarve vss rppd w=2u l=15u b=0 ; 2.0 kohm, less than the NMOS side for the PMOS diode's higher 1/gm
+XCp1 pstarve vdd cap_cmim w=100u l=100u ; to vdd, follows supply
+XCp2 pstarve vdd cap_cmim w=100u l=100u ; to vdd, follows supply
 .ends delay_line_bias
 
 .subckt delay_line ckp ckn iout idump dp dn vdd vss
@@ -76,10 +55,6 @@ Cwpstarve pstarve vss 200f ; estimated wire
 * bias diodes, PMOS copy and filters
 Xbias iout idump nstarve pstarve vdd vss delay_line_bias
 
-Cwckp ckp vss 5f ; estimated wire
-Cwckn ckn vss 5f ; estimated wire
-Cwdp dp vss 5f ; estimated wire
-Cwdn dn vss 5f ; estimated wire
 
 * sixteen cells
 X1 ckp ckn p1 n1 nstarve pstarve vdd vss delay_line_cell

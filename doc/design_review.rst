@@ -2,9 +2,10 @@ Design review findings
 ======================
 
 The plan was reviewed before any circuit existed, and a second reading of the plan
-added one more case (S1). Each serious finding has a test or a run in the project. Where
-that test is not built yet it says so here, and the missing part stands in
-``signoff/pending``.
+added one more case (S1). The first landing of the whole macro was reviewed in turn
+(R17 to R29), and the crossed corners added C1. Each serious finding has a test or a run
+in the project. Where that test is not built yet it says so here, and the missing part
+stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -21,8 +22,9 @@ that test is not built yet it says so here, and the missing part stands in
      - serious
      - Segmented DAC: 15 unary elements of 16 units and binary elements of 1, 2, 4 and 8
        units, each its own instance, thermometer decoder inside the block.
-     - ``dac`` bench at 30 seeds (rows ``dac_dnl`` and ``dac_inl``). The 300-seed run of
-       one element instance is not built yet.
+     - ``dac`` bench at 30 seeds (rows ``dac_dnl`` and ``dac_inl``); ``make
+       review-element``, two 16-unit elements over 300 seeds (one element 0.176 % against
+       0.184 % predicted, recorded in ``doc/design_notes.rst``).
    * - R2
      - ``.noise`` at a stage's DC switching point integrates a node with an RC of 8 to
        10 ns, and with the keeper it sits on the latch's metastable point, so it reads 6 to
@@ -57,19 +59,22 @@ that test is not built yet it says so here, and the missing part stands in
      - serious
      - hold_code acts only in reset, dropping ramp freezes both accumulators, and a move
        outside the profile walks at one code every 5 cycles.
-     - ``rtl/modgen.sv`` carries the rules. The self-checking logic bench with its
-       reference model and the transistor run of the walk near code 255 are not built yet.
+     - ``rtl/modgen.sv`` carries the rules and ``tests/rtl/modgen_smoke.sv`` checks the
+       walk's pace. ``make review-walk`` runs 100 cycles of the walk from 255 on
+       transistors. The self-checking logic bench with its reference model is not built
+       yet.
    * - R6
      - A rate change at the inflection, or a quarter period of 62.5 cycles, wraps the code.
      - serious
-     - rate is read only in reset, quarter periods are 500, 250, 125 and 100 cycles with
+     - rate is read only in reset, quarter periods are 500, 250, 100 and 50 cycles with
        s = s0 (500/N)^2, and the code saturates at 0 and 255.
-     - ``tests/rtl/modgen_smoke.sv`` (0 to 255 at every rate within its step bound). The
-       full logic bench (rate changes outside reset, three periods) is not built yet.
+     - ``tests/rtl/modgen_smoke.sv`` (0 to 255 at every rate within its step bound, the
+       freeze and the walk). The full logic bench (rate changes outside reset, three
+       periods) is not built yet.
    * - R7
      - The CI estimate left out planted faults and the ramp run length.
      - serious
-     - The ramp bench runs one 250-cycle rising half at 200 kHz; CPU seconds per cycle are
+     - The ramp bench runs one 100-cycle rising half at 500 kHz; CPU seconds per cycle are
        measured on the whole macro and set every bench's ``minutes``.
      - The figure and the run that made it are in ``doc/design_notes.rst``. The timed
        whole run with faults waits for the faults.
@@ -94,7 +99,9 @@ that test is not built yet it says so here, and the missing part stands in
      - With iref absent or late, clk_out can sit at mid-rail.
      - minor
      - The output stage holds clk_out at a rail while the line is idle or unbiased.
-     - The start-up run with iref stepped on at 1 us is not built yet.
+     - ``make review-startup``: clk_out and every output-stage node stay at a rail while
+       iref is off and for 600 ns after it arrives; iout is within 1 % after 303 us
+       (recorded in ``doc/design_notes.rst``).
    * - R12
      - A 5 ns flat top reads 51 %.
      - minor
@@ -116,12 +123,110 @@ that test is not built yet it says so here, and the missing part stands in
        20 to 41 fC.
      - minor
      - idump is held near the output's voltage at mid code by a dump diode.
-     - The code-stepping run through 15 to 17, 63 to 65 and 126 to 130 is not built yet.
+     - ``make review-steps``, recorded in ``doc/design_notes.rst``. It counts 2, 3 and 2
+       reversals of up to 2.9 ps at the code changes, each followed by a larger rise on
+       the next edge, so the case is still open (``signoff/pending``).
    * - R16
      - Bit skew at major transitions dips the delay.
      - minor
      - Segmented DAC with equal drivers, skew budget 0.2 ns.
-     - The same stepping run as R15, not built yet.
+     - The same stepping run as R15 (window 126 to 130 takes the 127 to 128 carry).
+   * - R17
+     - The jitter bench added the two sides of every stage in series, which makes the
+       line term four times too large in variance.
+     - serious
+     - The line's variance is 16 (sigma_r^2 + sigma_f^2) / 4. A seeded-noise calibration
+       on the whole core with 204 output edges read 1.30 to 1.33 times that formula (and
+       0.7 times the series sum), so the bench scales the formula by 1.33.
+     - ``tests/test_jitter.py`` (two equal sides of sigma give sigma/sqrt(2), a factor of
+       2 and swapped arguments are caught); ``make jitter-calibration``; row
+       ``jitter_line_budget``.
+   * - R18
+     - The PMOS ratio loop in the line bias cost 4.47 ps of jitter and no row judged its
+       stability.
+     - serious
+     - The loop is replaced by a plain long-channel PMOS copy of iout (twice the bias
+       diode). Duty and skew hold at three corners and three codes without it, so no
+       feedback amplifier remains and ``bias_loop_phase_margin`` stands pending with that
+       reason.
+     - ``duty`` bench, rows ``duty_cycle`` and ``duty_skew``; rows ``pmos_ratio_skew``
+       and ``pmos_ratio_duty``.
+   * - R19
+     - Single edge times on the adaptive step move by up to 14 ps between runs, so the
+       0.1 ps reversal tolerance and the 0.03 ps repeat cannot be judged.
+     - serious
+     - The ramp deck runs on a fixed 50 ps largest step from start values at the same
+       step. A grid over part of the run repeated worse (table in
+       ``doc/design_notes.rst``).
+     - Rows ``ramp_repeat`` and ``delay_monotonic``.
+   * - R20
+     - CI took 63 minutes against the aim of 30, with the ramp and supply benches the
+       longest.
+     - serious
+     - Supply is a 30-cycle run at 500 kHz with the 50 kHz run as ``make supply-long``;
+       the ramp's rising half runs at 500 kHz.
+     - The timed CI run and the table of CPU minutes in ``doc/design_notes.rst``.
+   * - R21
+     - A held deck that reads edges in its first microsecond without settled filter start
+       values reads a delay up to 170 ps short.
+     - minor
+     - Every deck that reads early edges starts its filters at the running level.
+     - Row ``model_agreement``, which waits for the model.
+   * - R22
+     - A bench stopped on the code as signoff hands it ('255.0').
+     - minor
+     - The code is read as a number and refused unless it is a whole code.
+     - ``tests/test_spice.py`` (whole and fractional codes).
+   * - R23
+     - A 20 ps grid over the whole ramp deck would take 82 to 98 minutes a corner.
+     - serious
+     - Rising half at 500 kHz (100 cycles) on a 50 ps step, the longest that holds the
+       repeat at tt, about 30 CPU minutes a corner on the schematic.
+     - The ramp bench's CPU minutes in the table of ``doc/design_notes.rst``.
+   * - R24
+     - Duty on the fixed step over 39 runs would cost about 100 CPU minutes.
+     - serious
+     - Duty and skew average five cycles after settled start values. At a 100 ps largest
+       step the skew moved by up to 20 ps between runs, so the duty bench uses a 20 ps
+       largest step (about 2 CPU minutes a run).
+     - The timed CI run.
+   * - R25
+     - The held stretch cannot repeat within 0.03 ps while the start-up kick settles.
+     - serious
+     - Start values refined by a second run, then 90 cycles of settling before the held
+       stretch.
+     - Row ``ramp_repeat``.
+   * - R26
+     - The locked loop-stability row has no source once the loop goes.
+     - serious
+     - The loop is gone; ``bias_loop_phase_margin`` stands in ``signoff/pending`` with
+       the reason that no feedback amplifier remains.
+     - ``signoff/pending``.
+   * - R27
+     - An output stage that reacts to one side first turns an off-centre crossing into
+       duty error.
+     - serious
+     - The duty bench runs at slow, code 255 with the PMOS current scaled by 0.9 and
+       1.1 (skew 12.16 and 0.36 ps, schematic).
+     - Rows ``pmos_ratio_skew`` and ``pmos_ratio_duty``.
+   * - R28
+     - A walk of one code every 5 cycles reaches 0.105 % on one period.
+     - minor
+     - One code every 7 cycles.
+     - ``tests/rtl/modgen_smoke.sv`` (the walk's pace); ``make review-walk``.
+   * - R29
+     - A two-cell calibration weighs the keepers differently from sixteen cells.
+     - minor
+     - The calibration runs on the whole core.
+     - ``make jitter-calibration``.
+   * - C1
+     - At 85 C and 1.08 V the DAC switches leave saturation on every process (-27 mV at
+       slow), found by the crossed corners.
+     - serious
+     - The switch level comes from a PMOS and an NMOS diode in weak inversion, so it rises
+       with temperature (19.4 mV at slow, 85 C, 1.08 V). The three margins add to about
+       120 mV there, so 50 mV each is out of reach without a lower bias diode voltage.
+     - Row ``dac_headroom_hot_low`` (pending); ``make crossed``.
    * - S1
      - By the plan's own formula the line alone gives about 3.1 ps at slow, 85 C, code
        255 (100 fF a node, Vov 0.25 V, 96 uA), and 3.7 ps with the biases and buffers,

@@ -2,9 +2,11 @@
 
 ngspice has no periodic noise analysis, so each figure here is an estimate. A transition
 that a current I carries for a ramp time t_r, with drain-current noise density S_I at its
-mid-transition bias, moves its edge by a variance of S_I * t_r / (2 I^2). Transitions add in
-power. Noise on the shared biases moves every edge of the line together, so it adds
-coherently as D * dI/I over the band that the line can follow.
+mid-transition bias, moves its edge by a variance of S_I * t_r / (2 I^2). The two sides of a
+differential stage switch together, one rising and one falling, and the keeper and the output
+stage average them, so a stage's error is the mean of the two. Noise on the shared biases
+moves every edge of the line together, so it adds coherently as D * dI/I over the band that
+the line can follow.
 """
 
 import math
@@ -13,6 +15,8 @@ import numpy as np
 
 BAND_LOW_HZ = 12e3
 BAND_HIGH_HZ = 20e6
+# a transition variance of 1 ns^2 or more means seconds and squared seconds were mixed up
+MAX_VARIANCE = 1e-18
 
 
 def transition_variance(current_noise, ramp_time, current):
@@ -20,6 +24,20 @@ def transition_variance(current_noise, ramp_time, current):
     if not (current_noise >= 0 and ramp_time > 0 and current > 0):
         raise ValueError("transition needs noise >= 0, ramp time > 0 and current > 0")
     return current_noise * ramp_time / (2.0 * current**2)
+
+
+def line_variance(stages, rise_variance, fall_variance):
+    """Edge-time variance in s^2 of a differential line of `stages` averaging stages.
+
+    Each stage's error is the mean of one rising and one falling transition, so the line
+    gives stages * (rise + fall) / 4 from the variances of one transition of each kind.
+    """
+    if isinstance(stages, bool) or not isinstance(stages, int) or stages < 1:
+        raise ValueError("the stage count must be a whole number of one or more")
+    for variance in (rise_variance, fall_variance):
+        if not (math.isfinite(variance) and 0 <= variance < MAX_VARIANCE):
+            raise ValueError("transition variances must be finite, not negative and below 1 ns^2")
+    return stages * (rise_variance + fall_variance) / 4.0
 
 
 def band_rms(frequency, density, low=BAND_LOW_HZ, high=BAND_HIGH_HZ):

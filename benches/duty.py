@@ -1,0 +1,116 @@
+"""duty bench: duty cycle and rising against falling delay at clk_out, code held.
+
+With --pmos-scale the bench scales the line's PMOS starving current by $SIGNOFF_SCALE. It
+does so in its own copy of the netlist, by scaling the width of the NMOS device that feeds
+the PMOS bias diode, so the product netlist carries no switch for it.
+"""
+
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from porspread import edges, macro, spice  # noqa: E402
+
+TRIM_WORD = 8
+CYCLES = 10
+SKIPPED = 2          # output edges read before this one are not averaged
+AVERAGED = 5
+# On the 100 ps step the skew of one corner and code moved by up to 20 ps between runs
+# that differed only in the bias network; a 20 ps largest step keeps it to a few ps.
+MAX_STEP = "20p"
+# the copy device as the schematic names it, or as the merged extraction does (x1/n is x1_n)
+COPY_DEVICE = re.compile(r"^(X\S+ (?:xbias_)?pdiode iout \S+ \S+ sg13_lv_nmos w=)([0-9.]+)u", re.M | re.I)
+
+
+def scaled_netlist(folder, scale):
+    """A copy of the bench's netlist with the PMOS bias copy device's width scaled."""
+    text = Path(spice.signoff_setting("netlist")).read_text()
+    found = COPY_DEVICE.findall(text)
+    if len(found) != 1:
+        raise spice.SimulationError(f"the netlist holds {len(found)} PMOS bias copy devices, not one")
+    text = COPY_DEVICE.sub(lambda match: f"{match.group(1)}{float(match.group(2)) * scale:.4f}u", text)
+    path = Path(folder) / "cells_scaled.spice"
+    path.write_text(text)
+    return path
+
+
+def deck(code, cycles, start=None, netlist=None):
+    """The core at a held code, writing clk_in, clk_out, the tree input and the filtered gates."""
+    text = macro.held_deck(TRIM_WORD, code, cycles, start=start, max_step=MAX_STEP)
+    if netlist is not None:
+        original = f".include {spice.signoff_setting('netlist')}\n"
+        if original not in text:
+            raise spice.SimulationError("the held deck does not include the bench's netlist")
+        text = text.replace(original, f".include {netlist}\n")
+    return text.replace("v(clk_out) ", "v(clk_out) v(tree) ")
+
+
+def settled_start(folder, code, netlist):
+    """Filter start values from a two-cycle run, as in macro.settled_start."""
+    spice.run(deck(code, 2, netlist=netlist), "kick", folder)
+    columns = [f"v({node})" for node in macro.FILTERED_GATES]
+    table = spice.read_table(Path(folder) / "edges.txt", ["time"] + columns)
+    late = table["time"] >= 1.2 * macro.PERIOD
+    start = {}
+    for node, column in zip(macro.FILTERED_GATES, columns):
+        resting = table[column][0]
+        start[node] = resting - (np.mean(table[column][late]) - resting)
+    return start
+
+
+def within(falling, rising):
+    """Falling edges between the first and the last rising edge."""
+    return falling[(falling > rising[0]) & (falling < rising[-1])]
+
+
+def main():
+    folder = spice.signoff_setting("dir")
+    code = spice.signoff_code()
+    vdd = float(spice.signoff_setting("vdd"))
+    netlist = None
+    if "--pmos-scale" in sys.argv[1:]:
+        scale = float(spice.signoff_setting("scale"))
+        if not 0.5 <= scale <= 1.5:
+            raise ValueError(f"PMOS scale {scale} is outside 0.5 to 1.5")
+        netlist = scaled_netlist(folder, scale)
+
+    start = settled_start(folder, code, netlist)
+    spice.run(deck(code, CYCLES, start, netlist), "duty", folder)
+    table = spice.read_table(Path(folder) / "edges.txt", ["time", "v(clk_in)", "v(clk_out)", "v(tree)"])
+    in_rise, in_fall = edges.crossings(table["time"], table["v(clk_in)"], vdd / 2)
+    out_rise, out_fall = edges.crossings(table["time"], table["v(clk_out)"], vdd / 2)
+    edges.check_edges(out_rise, out_fall)
+
+    rise_delay = edges.paired_delays(in_rise, out_rise)[SKIPPED:]
+    fall_delay = edges.paired_delays(in_fall, out_fall)[SKIPPED:]
+    if rise_delay.size < AVERAGED or fall_delay.size < AVERAGED:
+        raise edges.WaveformError(f"fewer than {AVERAGED} settled cycles at clk_out")
+    rise_delay = rise_delay[:AVERAGED]
+    fall_delay = fall_delay[:AVERAGED]
+
+    # whole periods from the first averaged rising edge, over the averaged cycles
+    rises = out_rise[SKIPPED:SKIPPED + AVERAGED + 1]
+    duty = edges.duty_cycle(rises, within(out_fall, rises))
+    tree_rise, tree_fall = edges.crossings(table["time"], table["v(tree)"], vdd / 2)
+    tree_rises = tree_rise[tree_rise > rises[0]][:AVERAGED + 1]
+    tree = edges.duty_cycle(tree_rises, within(tree_fall, tree_rises))
+
+    print(f"duty_pct = {duty:.3f}")
+    print(f"tree_duty_pct = {tree:.3f}")
+    print(f"rise_delay_ns = {np.mean(rise_delay) * 1e9:.4f}")
+    print(f"fall_delay_ns = {np.mean(fall_delay) * 1e9:.4f}")
+    print(f"skew_ps = {abs(np.mean(rise_delay) - np.mean(fall_delay)) * 1e12:.2f}")
+    print(f"rise_minus_fall_ps = {(np.mean(rise_delay) - np.mean(fall_delay)) * 1e12:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SimulationError, edges.WaveformError, ValueError) as error:
+        print(f"duty bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
