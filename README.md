@@ -55,12 +55,12 @@ Verdict of that run: SIGNOFF OPEN (only SIGNOFF PASS is signed off; every row ma
 ## Use
 
 The project needs `signoff`, the sign-off command installed on the design machines, with
-ngspice 45, Icarus Verilog and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last
-line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
-the pending list in `signoff/pending`.
+ngspice 45, Icarus Verilog, KLayout and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run
+whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
+failed is on the pending list in `signoff/pending`.
 
 Run the macro at typical and print its figures (the trim, ramp, duty and supply benches
-at tt, one after the other; the ramp bench alone takes about 50 minutes on one core):
+at tt, one after the other; the ramp bench alone takes about 35 minutes on one core):
 
     make typical
 
@@ -69,20 +69,34 @@ configuration in `signoff/`, and the pending list):
 
     make test
 
-Both commands install the Python packages of `requirements.txt` and build the generator for
-ngspice first. `make test` takes about 70 minutes on 8 cores, against the 30 minutes that
-the specification aims at: every whole-core transient costs about 8 CPU seconds a 10 ns
-cycle (see `doc/design_notes.rst`), and the ramp bench alone runs about 390 cycles at each
-corner.
+Both commands install the Python packages of `requirements.txt`, build the generator for
+ngspice, draw the delay line and extract it first. CI_TIME_PLACEHOLDER
+
+The delay line alone is drawn with `make layout` (GDS under `build/layout/`) and extracted
+with its fingers merged by `make extracted`, the netlist that every bench holding the line
+simulates. Longer runs, each recorded in `doc/design_notes.rst`, are make targets:
+
+| Target | Run |
+|---|---|
+| `make crossed` | the DAC, duty, jitter and trim benches at crossings of process, supply, temperature and passives that the locked corners leave out |
+| `make supply-long` | the supply current over 200 cycles at 50 kHz, at tt |
+| `make jitter-calibration` | seeded noise currents in every line node, against the jitter formula (about an hour of CPU) |
+| `make review-element` | two DAC elements over 300 mismatch seeds |
+| `make review-startup` | iref stepped on while the clock runs |
+| `make review-walk` | 100 cycles of the walk from code 255 to 0 |
+| `make review-steps` | the code stepped through 15 to 17, 63 to 65 and 126 to 130 at the 50 kHz slope |
+| `make layout-png` | the layout picture in `doc/` |
 
 ## Files
 
 | Path | Contents |
 |---|---|
 | `cells/` | one block a file, hand-written SPICE on sg13_lv devices; `porspread_core.spice` connects them |
+| `layout/` | the delay line drawn from the kit's PCells, and the finger merge of its extraction |
 | `rtl/modgen.sv` | modulation generator; `modgen_cosim.sv` wraps it for ngspice's d_cosim |
-| `benches/` | testbenches: plain decks and the command benches of the trim, ramp, jitter and supply rows |
+| `benches/` | testbenches: plain decks and the command benches of the trim, ramp, duty, jitter and supply rows |
 | `porspread/` | Python measurement code: edges, delays, duty, reversals, DNL and INL, trim, jitter estimate |
-| `signoff/` | the locked limits, the project's configuration and the pending list |
-| `tests/` | pytest tests of the measurement code, and the generator's smoke test |
-| `doc/` | design notes, the design review table, and `results_table.py`, which writes the results table above from a signoff report |
+| `signoff/` | the locked limits, the macro's and the drawn line's configurations, and the pending list |
+| `review/` | the configuration and benches of the review and crossed-corner runs, outside CI |
+| `tests/` | pytest tests of the measurement code, the generator's smoke test, and the planted faults |
+| `doc/` | design notes, the design review table, the layout picture, and `results_table.py`, which writes the results table above from a signoff report |
