@@ -63,7 +63,78 @@ Jitter above its limit
   (80 um, wide for headroom at slow) is 1.8 times noisier than the NMOS one. A 40 um PMOS
   cut its noise by 23 % but failed headroom at slow, code 0. Reaching the limit needs
   about 2.5 times the current and capacitance together, or a higher PMOS overdrive with a
-  wider switch. This is not fixed, and the jitter row stands in ``signoff/pending``.
+  wider switch. The loop's noise and the estimator were the larger part of it (below).
+
+Trim loop replaced by a plain copy
+  The loop above was a feedback amplifier whose noise made 4.47 ps of the 5.81 ps jitter
+  estimate at slow, 85 C, code 255 (jitter bench, CI run of commit 7c1b9d0). Each input
+  edge passes eight NMOS-driven and eight PMOS-driven transitions on each side, and at
+  every stage one side rises while the other falls, so the PMOS to NMOS ratio moves both
+  output edges alike as long as the output stage times each edge from both sides. The
+  PMOS bias is now an NMOS copy of iout into a long PMOS diode. At tt, 27 C, code 128 the
+  PMOS starving current is 237.0 uA against 236.2 uA on the NMOS side. The filter time
+  constants are 136 to 177 ns (NMOS) and 134 to 178 ns (PMOS) at codes 0 and 255 at every
+  corner, within 5 % of each other (AC runs, schematic). Duty and skew hold without the
+  loop (``duty`` bench, schematic, 20 ps step):
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner
+       - Code 0
+       - Code 128
+       - Code 255
+     * - tt
+       - 49.946 %, 5.32 ps
+       - 49.938 %, 6.15 ps
+       - 49.918 %, 7.55 ps
+     * - slow
+       - 49.922 %, 7.71 ps
+       - 49.936 %, 6.32 ps
+       - 49.940 %, 5.66 ps
+     * - fast
+       - 49.938 %, 5.92 ps
+       - 49.930 %, 6.71 ps
+       - 49.890 %, 9.74 ps
+
+  With the PMOS current scaled by 0.9 and 1.1 in the bench's own copy of the netlist, at
+  slow, code 255, the skew is 12.16 and 0.36 ps and the duty 49.875 and 49.993 %. At slow,
+  code 255 the dp and dn crossing is balanced to 0.1 ps, so the skew that is left comes
+  from the output stage. Under mismatch (tt, code 255, 10 seeds) the duty spans 49.602 to
+  50.492 %, and the skew reaches 49.9 ps, which no row gates.
+
+Skew too noisy on a 100 ps step
+  On a 100 ps largest step the skew of one corner and code moved by up to 20 ps between
+  runs that differed only in the bias network (slow, code 128 read 23.61 ps and then
+  6.78 ps). On a 20 ps step repeated runs gave identical figures, so the duty bench uses
+  it, at about 110 CPU seconds a run.
+
+Jitter
+  The line term now takes the mean of a stage's two sides, 16 (sigma_r^2 + sigma_f^2) / 4.
+  A calibration on the whole core at slow, 85 C, code 255 (``make jitter-calibration``)
+  injects seeded noise currents, 900 times the carriers' ``.noise`` density, into all 32
+  line nodes and compares 204 output edges with a noiseless twin run. It read 2.331 ps
+  against 1.799 ps by the formula (ratio 1.30; 1.33 on the earlier bias), with a mean
+  shift of -0.03 ps and rising and falling edges uncorrelated. The series sum reads about
+  1.5 times high. Neither the current at the real crossing bias nor a ramp window from 1 %
+  of the swing explains the rest, and the cause is not found, so the bench scales the
+  formula by the measured 1.33. The calibration took about 3,500 CPU seconds. The check
+  of ten times the node resistance has not been run.
+
+  The bias term is one ``.noise`` run on an edge-time probe, D/2 (s_n v(nstarve) - s_p
+  v(pstarve)), so a source that reaches both gates adds with its sign. The largest
+  contributors are the bias diode's flicker noise, then the PMOS diode, then the two
+  filter resistors. The kit's rppd model makes thermal, flicker and end-resistance noise
+  (a 4 kohm rppd on 1 pF gave 64.25 uV against kT/C's 64.37 uV). With the loop removed
+  the line bias gave 1.49 ps and slow, 0 C read 3.05 ps in all. Doubling the copy device
+  and the filter capacitors brought the line bias to 1.28 ps. The buffers' term holds each
+  buffer node at mid-rail with its inputs where the transient had them at the crossing,
+  and the output stage's sense node dominates it.
+
+  At code 255 (jitter bench, schematic) the estimate is 2.865 ps at slow, 85 C (line
+  2.386 ps, line bias 1.281 ps, DAC 0.755 ps, mirror 0.351 ps, buffers 0.421 ps), 2.954 ps
+  at slow, 0 C, 2.761 ps at tt and 2.891 ps at fast. The line term stays above its 1.8 ps
+  budget, which needs a change to the line cells themselves.
 
 DAC
 ---
