@@ -233,28 +233,32 @@ The line is drawn by ``layout/delay_line.py`` from the kit's PCells (``make layo
 unit cell is 23.6 by 37.8 um. One starved inverter with its half of the keeper is drawn
 once and placed twice, mirrored about the vss rail, so the p path is the top half, the n
 path the bottom half and dp and dn are mirror images. Sixteen cells and a dummy at each
-end form the row, and the bias strip with the two filter capacitors lies under it. The
-line is 424.8 by 89.3 um (37,935 um2). Figures below come from ``signoff run
-signoff/delay_line.toml`` and the ``line`` bench on Magic's extraction (capacitance only).
+end form the row, and the bias strip lies under it with the filter capacitors below it
+in two rows (nstarve, then pstarve). The line is 424.8 by 143.5 um (60,959 um2). Figures
+below come from ``signoff run signoff/delay_line.toml`` and the ``line`` bench on the
+merged extraction (capacitance only).
 
 Kit rules met on the way
   The first unit cell failed NW.e, pSD.c1 and Pin.f, because taps ran to the cell edge
   and pin shapes were larger than their pads. Taps now stop 0.3 um inside and the pins
-  are smaller. The 100 by 100 um filter capacitors exceed the kit's largest MIM of
-  5,625 um2, so each is two 100 by 50 um pieces joined on Metal5. The first full line
-  had the second piece's bottom plate open, which LVS found.
+  are smaller. The filter capacitors exceed the kit's largest MIM of 5,625 um2, so each
+  rail's 20,000 um2 is four 100 by 50 um pieces with their top plates joined on
+  TopMetal1 through Metal5 islands in the gaps. The first full line had one piece's bottom
+  plate open, which LVS found, and the first vdd drops to the pstarve pieces' bottom
+  plates failed V3.c1 until the Metal3 ran 0.2 um past the via.
 
 Estimated wire loads removed
   LVS refuses ideal elements, so the estimated wire capacitors of the line are gone from
-  ``cells/delay_line.spice``. The extraction gives 2,175 fF of wiring in all: 15.3 to
-  15.8 fF on each cell output (the estimate was 4 fF), 595 fF on nstarve and 535 fF on
-  pstarve (200 fF estimated), 13.5 and 13.9 fF on dp and dn.
+  ``cells/delay_line.spice``. The extraction gives 2,450 fF of wiring in all: 15.3 to
+  15.8 fF on each cell output (the estimate was 4 fF), 634 fF on nstarve and 586 fF on
+  pstarve (200 fF estimated), about 14 fF on dp and dn.
 
 Range of the drawn line
   With 159 uA and 80 uA into iout (codes 0 and 255 at trim word 8), the first rising
-  edge gives a range of 4.575 ns at tt, 5.175 ns at slow and 4.207 ns at fast at 1.2 V and
-  27 C, against 4.414 ns for the schematic at tt. Each corner costs 57 to 70 CPU seconds
-  on the extracted line and 6.3 s on the schematic.
+  edge gives a range of 4.662 ns at tt, 5.268 ns at slow and 4.293 ns at fast at 1.2 V and
+  27 C (row ``line_range``, 4.1 to 6.7 ns, the trim's coverage). On the bias block before
+  its last change the per-finger extraction cost 57 to 70 CPU seconds a corner and the
+  schematic 6.3 s.
 
 Cost of the extracted netlist
   Magic writes every finger as its own device, 2,056 devices against about 230 in the
@@ -263,7 +267,7 @@ Cost of the extracted netlist
   which ``layout/merge_fingers.py`` folds the parallel fingers of each device back into
   one device with ``m`` copies of a finger. Each finger's drain and source areas go to the
   net that finger has on that side, and every capacitor passes through. The merged
-  netlist has 230 devices and the same 2,175 fF.
+  netlist has about 230 devices and every capacitor of Magic's.
 
   Written as one device with ``ng`` fingers instead, the line read about 3 % fast,
   because the kit's models divide the outer gate fringe capacitance by ``ng``. At device

@@ -23,4 +23,7 @@ for source, colour in LAYERS:
     view.insert_layer(view.end_layers(), props)
 view.max_hier()
 view.zoom_fit()
-view.save_image(png, 1600, 360)
+
+# image as wide as 1600 pixels, as tall as the macro's aspect asks
+box = view.active_cellview().cell.dbbox()
+view.save_image(png, 1600, max(200, round(1600 * box.height() / box.width()) + 40))

@@ -328,15 +328,14 @@ def unit_cell(half, dummy=False):
 
 
 # Bias strip under the row: diodes, PMOS copy and filter resistors in the
-# bottom layers, the filter capacitors over them.
+# bottom layers, the filter capacitors over them in two rows, Cn's on top.
 STRIP_VSS = -19.65
 Y_NMOS, Y_PDIODE = -22.6, -24.4
-X_PDIODE, X_BIAS, X_DUMP = 1.0, 10.5, 46.0
+X_PDIODE, X_BIAS, X_DUMP = 1.0, 17.6, 69.7
 Y_RN, Y_RP = -27.0, -31.0
-X_IOUT, X_PDIODE_RISER, X_DUMP_RISER = 12.22, 29.0, 50.0
+X_IOUT, X_PDIODE_RISER, X_DUMP_RISER = 19.32, 42.0, 73.7
 Y_PDIODE_BUS = -32.5
-STRIP_VSS_SPAN = (9.5, 58.0)
-X_STRIP_VSS_STACKS = (16.0, 20.0, 24.0, 38.0)
+STRIP_VSS_SPAN = (16.6, 82.0)
 MIM_MAX = 5625.0
 CAP_TOP = -19.8
 CAP_GAP = 3.0
@@ -434,29 +433,29 @@ def bias_strip(top, cell_x):
         for riser in X_VSS:
             if x0 + 0.5 < x + riser < x1 - 0.5:
                 vertical(top, x + riser, STRIP_VSS - 0.2, 0)
-                stack(top, x + riser, STRIP_VSS, 2, 3)
-    for x in X_STRIP_VSS_STACKS:
-        stack(top, x, STRIP_VSS, 2, 5)
+                stack(top, x + riser, STRIP_VSS, 2, 5)
 
-    # filter capacitors in pieces the MIM area rule allows, joined on TopMetal1
-    # through a Metal5 island in each gap; the island rises to a cell's bias riser
-    x = 0.6
-    for name, node, tie in (("Cn", "nstarve", X_NSTARVE_TIE), ("Cp", "pstarve", X_PSTARVE_TIE)):
-        cap = bias[name]
-        pieces = int(-(-cap["w"] * cap["l"] // MIM_MAX))
-        width, height = cap["w"], cap["l"] / pieces
+    # filter capacitors, each rail's total in pieces the MIM area rule allows, joined
+    # on TopMetal1 through a Metal5 island in each gap; the island rises to a cell's bias riser
+    row_top = CAP_TOP
+    for prefix, node, tie in (("Cn", "nstarve", X_NSTARVE_TIE), ("Cp", "pstarve", X_PSTARVE_TIE)):
+        caps = [cap for name, cap in bias.items() if name.startswith(prefix)]
+        area = sum(cap["w"] * cap["l"] for cap in caps)
+        pieces = int(-(-area // MIM_MAX))
+        width = caps[0]["w"]
+        height = area / pieces / width
         device = pcell("cmim", w=um(width), l=um(height))
         plates = []
+        x = 0.6
         for _ in range(pieces):
-            top.insert(pya.DCellInstArray(device.cell_index(), pya.DTrans(pya.DVector(x + 0.6, CAP_TOP - height))))
+            top.insert(pya.DCellInstArray(device.cell_index(), pya.DTrans(pya.DVector(x + 0.6, row_top - height))))
             plates.append((x, x + width + 1.2))
             x += width + 1.2 + CAP_GAP
-        x += 1.0 - CAP_GAP
-        middle = CAP_TOP - height / 2
+        middle = row_top - height / 2
         for (_, left_end), (right_start, _) in zip(plates, plates[1:]):
             island = (left_end + right_start) / 2
             rect(top, "tm1", left_end - 1.5, middle - 1.0, right_start + 1.5, middle + 1.0)
-            rect(top, "m5", left_end - 1.0, CAP_TOP - 0.4, right_start + 1.0, CAP_TOP + 0.6)
+            rect(top, "m5", left_end - 1.0, row_top - 0.4, right_start + 1.0, row_top + 0.6)
             square(top, "m5", island, middle, 1.0)
             square(top, "tv1", island, middle, 0.42)
             stack(top, island, middle, 4, 5)
@@ -464,13 +463,14 @@ def bias_strip(top, cell_x):
             vertical(top, riser, middle - 0.2, bars[node])
             stack(top, riser, middle, 3, 4)
             rect(top, "m4", min(riser, island) - 0.2, middle - 0.2, max(riser, island) + 0.2, middle + 0.2)
-        if name == "Cp":
-            # bottom plates on vdd, reached from the lower rail through each cell's vdd riser
-            left, right = plates[0][0], plates[-1][1]
-            rect(top, "m5", left, CAP_TOP + 0.6, right, -RAIL + 0.3)
+        if node == "pstarve":
+            # bottom plates on vdd, down from the lower rail at each cell's vdd riser past the strip
             for cx in cell_x:
-                if left + 0.5 < cx + X_VDD_TIE < right - 0.5:
-                    stack(top, cx + X_VDD_TIE, -RAIL, 3, 5)
+                x = cx + X_VDD_TIE
+                if x > x1 + 1.0 and any(left + 0.5 < x < right - 0.5 for left, right in plates):
+                    vertical(top, x, row_top + 0.1, -RAIL)
+                    stack(top, x, row_top + 0.3, 3, 5)
+        row_top -= height + 1.2 + CAP_GAP
 
 
 def main():
