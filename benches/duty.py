@@ -22,8 +22,11 @@ AVERAGED = 5
 # On the 100 ps step the skew of one corner and code moved by up to 20 ps between runs
 # that differed only in the bias network; a 20 ps largest step keeps it to a few ps.
 MAX_STEP = "20p"
-# the copy device as the schematic names it, or as the merged extraction does (x1/n is x1_n)
-COPY_DEVICE = re.compile(r"^(X\S+ (?:xbias_)?pdiode iout \S+ \S+ sg13_lv_nmos w=)([0-9.]+)u", re.M | re.I)
+# the copy device as the schematic names it, or as the merged extraction does (x1/n is
+# x1_n), where drain and source may come in either order
+PDIODE = r"(?:xbias_)?pdiode"
+COPY_DEVICE = re.compile(rf"^(X\S+ (?:{PDIODE} iout \S+|\S+ iout {PDIODE}) \S+ sg13_lv_nmos w=)([0-9.]+)u",
+                         re.M | re.I)
 
 
 def scaled_netlist(folder, scale):

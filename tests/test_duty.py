@@ -30,7 +30,7 @@ def test_scaled_netlist_finds_the_copy_in_the_merged_extraction(tmp_path, monkey
     duty = load_duty()
     netlist = tmp_path / "cells.spice"
     netlist.write_text("X79 iout iout vss vss sg13_lv_nmos w=2u l=1u m=12\n"
-                       "X80 xbias_pdiode iout vss vss sg13_lv_nmos w=2u l=1u pre_layout=0 m=24\n")
+                       "X80 vss iout xbias_pdiode vss sg13_lv_nmos w=2u l=1u pre_layout=0 m=24\n")
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
     scaled = duty.scaled_netlist(tmp_path, 1.1).read_text().splitlines()
     assert scaled[0].endswith("w=2u l=1u m=12")
