@@ -283,6 +283,51 @@ Cost of the extracted netlist
   (8.246 against 7.829 ns).
 
 
+Review runs
+-----------
+
+These runs are make targets outside CI (``review/review.toml``). Each was run once on
+the schematic netlists of the working tree named, at tt unless it says otherwise.
+
+Start-up with iref late (``make review-startup``)
+  The whole macro ran 1 us with no reference current and 0.6 us after iref stepped on,
+  with the clock running, at code 128 and trim word 8. clk_out and every output-stage
+  node stayed at a rail the whole time, and no clk_out edge came within 600 ns of iref.
+  The DAC's gate filter (490 kohm on vbp, with about 115 pF of mirror and DAC gates) is
+  the slow pole, so the bias blocks alone then ran 600 us: iout was within 50 % of its
+  final 114.0 uA after 78 us, within 10 % after 173 us and within 1 % after 303 us, and
+  drifted by 0.008 % over the last 50 us. The line's delay follows iout through the
+  reciprocal law, so the output delay is within about 1 % of its trimmed value about
+  300 us after iref arrives. The run used the line bias as it stood before the copy
+  device and filters were doubled; the slow pole is the mirror's.
+
+Walk from code 255 (``make review-walk``)
+  Reset at hold code 255 with ramp high, 90 cycles of settling under reset, then 100
+  cycles of the walk to code 241 at one code every 7 cycles, on a 50 ps fixed step. The
+  largest period error was 0.079 % and the mean -0.042 %, against 0.001 % while held, so
+  every period stayed within the 0.1 % spread.
+
+Codes stepped at the 50 kHz slope (``make review-steps``)
+  The code pins were stepped through the standard-cell buffers at the 50 kHz profile's
+  pace, from 15 to 17, 63 to 65 and 126 to 130 (the last takes the 127 to 128 carry), on
+  a 50 ps fixed step with start values at the same step. The three windows counted 2, 3
+  and 2 reversals of up to 2.9 ps, each at a code change and followed by a rise of up to
+  4.4 ps on the next edge, which a 150 ns filter cannot cause. The 15 to 17 window was
+  run again on a 25 ps fixed step. There every step after a code change rose (the
+  smallest +0.14 ps), and the only fall beyond 0.1 ps was the held code's own settling
+  before the first change, because the start values had been taken at 50 ps. We read the
+  reversals at 50 ps as the step's error at the code pins' breakpoints. The other two
+  windows have not been run at 25 ps, so R15 and R16 stay in ``signoff/pending``.
+
+Crossed corners (``make crossed``)
+  The DAC, duty, jitter and trim benches ran at five crossings that the locked corners
+  leave out: slow transistors at 0 C with fast passives, slow at 0 C and 1.32 V, slow at
+  85 C and 1.08 V, fast at 85 C and 1.08 V, and the same with slow passives. The DAC
+  switches left saturation at 85 C and 1.08 V on every process, which is written up under
+  DAC above and kept as the row ``dac_headroom_hot_low``. The trim bench met its rows at
+  every crossing: the trimmed range was 4.965 to 5.030 ns and the held range 4.31 to
+  5.78 ns (line bias before the copy device and filters were doubled).
+
 Benches
 -------
 
