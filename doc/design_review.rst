@@ -61,8 +61,8 @@ stands in ``signoff/pending``.
        outside the profile walks at one code every 5 cycles.
      - ``rtl/modgen.sv`` carries the rules and ``tests/rtl/modgen_smoke.sv`` checks the
        walk's pace. ``make review-walk`` runs 100 cycles of the walk from 255 on
-       transistors. The self-checking logic bench with its reference model is not built
-       yet.
+       transistors (largest period error 0.079 %, recorded in ``doc/design_notes.rst``).
+       The self-checking logic bench with its reference model is not built yet.
    * - R6
      - A rate change at the inflection, or a quarter period of 62.5 cycles, wraps the code.
      - serious
@@ -123,9 +123,10 @@ stands in ``signoff/pending``.
        20 to 41 fC.
      - minor
      - idump is held near the output's voltage at mid code by a dump diode.
-     - ``make review-steps``, recorded in ``doc/design_notes.rst``. It counts 2, 3 and 2
-       reversals of up to 2.9 ps at the code changes, each followed by a larger rise on
-       the next edge, so the case is still open (``signoff/pending``).
+     - ``make review-steps``, recorded in ``doc/design_notes.rst``. On the 50 ps step it
+       counts 2, 3 and 2 reversals of up to 2.9 ps at the code changes, each followed by a
+       larger rise; on a 25 ps step the first window has none. The other windows wait for
+       the 25 ps run (``signoff/pending``).
    * - R16
      - Bit skew at major transitions dips the delay.
      - minor
