@@ -328,6 +328,14 @@ Crossed corners (``make crossed``)
   every crossing: the trimmed range was 4.965 to 5.030 ns and the held range 4.31 to
   5.78 ns (line bias before the copy device and filters were doubled).
 
+  The jitter bench (extracted line, code 255) gave 2.74 to 3.00 ps at four crossings and
+  3.03 ps with slow transistors at 1.32 V (3.0316 ps at 85 C, 3.0345 ps at 0 C). The
+  line's ramps are slower there (0.72 and 0.82 ns against 0.65 and 0.66 ns at 1.08 V),
+  so the line term rises to 2.52 ps. The case is kept as the row ``jitter_high_supply``
+  (slow, 85 C, 1.32 V) and stands in ``signoff/pending``; it is not fixed, for the same
+  reason as the line budget. With fast passives at slow the estimate was 2.75 ps, and with
+  slow passives at fast, 1.08 V it was 3.00 ps.
+
 Benches
 -------
 
