@@ -112,8 +112,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (spice.SimulationError, edges.WaveformError, ValueError) as error:
-        print(f"duty bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.bench_main(main, "duty bench")

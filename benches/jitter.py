@@ -300,8 +300,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (spice.SimulationError, edges.WaveformError, ValueError) as error:
-        print(f"jitter bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.bench_main(main, "jitter bench")

@@ -158,8 +158,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (spice.SimulationError, edges.WaveformError, ValueError, KeyError) as error:
-        print(f"jitter calibration failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.bench_main(main, "jitter calibration", also=(KeyError,))

@@ -26,8 +26,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (spice.SimulationError, ValueError) as error:
-        print(f"trim bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.bench_main(main, "trim bench")

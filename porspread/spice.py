@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -144,3 +145,16 @@ def measured(log, name):
     if not found:
         raise SimulationError(f"the log has no value for {name}")
     return float(found[-1])
+
+
+def bench_main(main, name, also=()):
+    """Run a bench's main(): exit with its status, or print why it failed and exit 1.
+
+    A waveform or edge list that can't be measured raises ValueError (edges.WaveformError
+    is one), so it fails the bench as a failed run does.
+    """
+    try:
+        sys.exit(main())
+    except (SimulationError, ValueError, *also) as error:
+        print(f"{name} failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -47,8 +47,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (spice.SimulationError, ValueError) as error:
-        print(f"element bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.bench_main(main, "element bench")

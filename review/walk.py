@@ -7,7 +7,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from porspread import edges, macro, spice  # noqa: E402
+from porspread import macro, spice  # noqa: E402
 
 WORD = 8
 FIXED_STEP = "50p"
@@ -47,8 +47,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (spice.SimulationError, edges.WaveformError, ValueError) as error:
-        print(f"walk bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.bench_main(main, "walk bench")

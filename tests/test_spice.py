@@ -62,3 +62,22 @@ def test_code_as_signoff_prints_it(text, code):
 def test_code_that_is_not_whole_fails(text):
     with pytest.raises(ValueError):
         whole_code(text)
+
+
+def test_bench_main_exits_one_and_says_why_on_a_failed_run(capsys):
+    from porspread.spice import SimulationError, bench_main
+
+    def broken():
+        raise SimulationError("no run done")
+
+    with pytest.raises(SystemExit) as stop:
+        bench_main(broken, "trim bench")
+    assert stop.value.code == 1
+    assert "trim bench failed: no run done" in capsys.readouterr().err
+
+
+def test_bench_main_passes_the_status_of_a_good_run():
+    from porspread.spice import bench_main
+    with pytest.raises(SystemExit) as stop:
+        bench_main(lambda: 0, "trim bench")
+    assert stop.value.code == 0
