@@ -336,6 +336,10 @@ Crossed corners (``make crossed``)
   reason as the line budget. With fast passives at slow the estimate was 2.75 ps, and with
   slow passives at fast, 1.08 V it was 3.00 ps.
 
+  The duty bench (extracted line, codes 0 and 255) met its rows at every crossing: duty
+  49.882 to 49.963 % and skew 3.75 to 11.3 ps, the worst with slow passives at fast,
+  1.08 V, code 255.
+
 Benches
 -------
 
