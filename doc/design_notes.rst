@@ -451,3 +451,62 @@ Supply current as a short run
   and the long run at 50 kHz (``make supply-long``, 200 cycles, 647 CPU s) reads
   1.2437 mA, 1.5 uA lower (schematic, trim word 8). Slow reads 1.1149 mA and fast
   1.4601 mA.
+
+CI time
+  The CI run of commit 50e515d (clean clone, ``.ci/run`` with an empty HOME, 8 cores, with
+  one or two review runs of our own beside it) took 2,916 s, 49 minutes, against the 30
+  minutes aimed at and the 90 minutes allowed. The table gives each bench's runs and
+  minutes, taken as the wall time of each one-thread run folder, which is close to its CPU
+  time. The ramp bench printed 32.6 to 33.3 CPU minutes itself, and its three runs set
+  the wall time.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Bench
+       - Runs
+       - Minutes in all
+       - Longest run
+     * - ramp
+       - 3
+       - 107.4
+       - 36.1
+     * - trim
+       - 15
+       - 76.2
+       - 6.5
+     * - duty
+       - 19
+       - 41.7
+       - 2.4
+     * - dac
+       - 34
+       - 34.3
+       - 1.4
+     * - supply
+       - 3
+       - 7.6
+       - 2.8
+     * - jitter
+       - 4
+       - 4.9
+       - 1.3
+     * - pmos_ratio
+       - 2
+       - 3.8
+       - 1.9
+     * - the line's configuration (DRC, LVS, extraction, ``line_range``, fault)
+       - 1
+       - 0.7
+       - 0.7
+
+  The planted DAC fault reran ``dac_headroom`` in 140 s. The row ``jitter_high_supply``,
+  added after that run, adds one jitter run of about a minute.
+
+The ramp bench on the extracted line
+  In that CI run (extracted line, 90 settling cycles) the held stretch repeats within
+  0.0220 ps at slow and 0.0036 ps at fast, but within 0.4388 ps at tt, which we have not
+  analysed yet. The reversals are 4 at tt, 3 at slow and 1 at fast, the largest a drop
+  of 5.57 ps at slow, each a single edge at one of the first code steps. The swing is
+  4.9579 ns at tt against the trim range of 4.9964 ns at word 7 (0.771 %), 4.9359 ns at
+  slow and 5.857 ns at fast.
