@@ -166,7 +166,8 @@ stands in ``signoff/pending``.
      - serious
      - Supply is a 30-cycle run at 500 kHz with the 50 kHz run as ``make supply-long``;
        the ramp's rising half runs at 500 kHz.
-     - The timed CI run and the table of CPU minutes in ``doc/design_notes.rst``.
+     - The timed CI run (49 minutes, commit 50e515d) and the table of CPU minutes in
+       ``doc/design_notes.rst``.
    * - R21
      - A held deck that reads edges in its first microsecond without settled filter start
        values reads a delay up to 170 ps short.
@@ -190,7 +191,7 @@ stands in ``signoff/pending``.
      - Duty and skew average five cycles after settled start values. At a 100 ps largest
        step the skew moved by up to 20 ps between runs, so the duty bench uses a 20 ps
        largest step (about 2 CPU minutes a run).
-     - The timed CI run.
+     - The timed CI run (duty 41.7 minutes over 19 runs, commit 50e515d).
    * - R25
      - The held stretch cannot repeat within 0.03 ps while the start-up kick settles.
      - serious
