@@ -501,7 +501,9 @@ CI time
        - 0.7
 
   The planted DAC fault reran ``dac_headroom`` in 140 s. The row ``jitter_high_supply``,
-  added after that run, adds one jitter run of about a minute.
+  added after that run, adds one jitter run of about a minute. A second run on commit
+  be59874, with nothing else on the machine, took 2,669 s (44 minutes) and repeated every
+  figure of the first.
 
 The ramp bench on the extracted line
   In that CI run (extracted line, 90 settling cycles) the held stretch repeats within

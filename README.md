@@ -59,8 +59,9 @@ Verdict of that run: SIGNOFF OPEN (only SIGNOFF PASS is signed off; every row ma
 
 The drawn line's own configuration (`signoff/delay_line.toml`) ended SIGNOFF PASS in that run:
 DRC and LVS clean, `line_range` from 4.29 to 5.27 ns, the planted layout fault caught, and an
-area of 60,959 um2. The row `jitter_high_supply` was added after that run from the crossed-corner
-run, where it read 3.03 ps (extracted line), and it stands in `signoff/pending`.
+area of 60,959 um2. The row `jitter_high_supply` was added after that run. A second `.ci/run` on commit be59874,
+with the lock beside the clone, took 44 minutes and gave every figure above again, and
+3.0316 ps for `jitter_high_supply`, which stands in `signoff/pending`.
 
 ## Use
 
