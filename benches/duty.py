@@ -53,16 +53,9 @@ def deck(code, cycles, start=None, netlist=None):
 
 
 def settled_start(folder, code, netlist):
-    """Filter start values from a two-cycle run, as in macro.settled_start."""
+    """Filter start values from a two-cycle run of this bench's own deck."""
     spice.run(deck(code, 2, netlist=netlist), "kick", folder)
-    columns = [f"v({node})" for node in macro.FILTERED_GATES]
-    table = spice.read_table(Path(folder) / "edges.txt", ["time"] + columns)
-    late = table["time"] >= 1.2 * macro.PERIOD
-    start = {}
-    for node, column in zip(macro.FILTERED_GATES, columns):
-        resting = table[column][0]
-        start[node] = resting - (np.mean(table[column][late]) - resting)
-    return start
+    return macro.kick_start(folder)
 
 
 def within(falling, rising):

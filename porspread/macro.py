@@ -97,6 +97,12 @@ def settled_start(folder, word, code, vdd=None, temp=None):
     the gates at their running level from the first cycles on.
     """
     spice.run(held_deck(word, code, 2, vdd, temp), f"kick_w{word}_c{code}", folder)
+    return kick_start(folder)
+
+
+def kick_start(folder):
+    """Start values from the two-cycle run just written to edges.txt: the resting level
+    less the kick seen after the first cycle."""
     columns = [f"v({node})" for node in FILTERED_GATES]
     table = spice.read_table(Path(folder) / "edges.txt", ["time"] + columns)
     late = table["time"] >= 1.2 * PERIOD
