@@ -115,5 +115,10 @@ review-walk: deps rtl
 review-steps: deps rtl
 	signoff sim review/review.toml steps --corner tt --at window=0,1,2 --out $(REVIEW)/steps -j 3
 
+# the same windows on a 12.5 ps step, start values taken at that step (about 25 CPU minutes a window)
+.PHONY: review-steps-fine
+review-steps-fine: deps rtl
+	signoff sim review/review.toml steps --corner tt --at window=0,1,2 --at step_ps=12.5 --out $(REVIEW)/steps_fine -j 3
+
 clean:
 	rm -rf $(BUILD)

@@ -5,6 +5,8 @@ the code cycle by cycle as the generator would at 50 kHz, and counts delays of e
 polarity that fall by more than 0.1 ps.
 """
 
+import os
+import resource
 import sys
 from pathlib import Path
 
@@ -15,15 +17,32 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from porspread import edges, macro, spice  # noqa: E402
 
 WORD = 8
-FIXED_STEP = "50p"
+STEP_PS = 50.0
 WINDOWS = ((15, 17), (63, 65), (126, 130))
 QUARTER = 500
 SETTLE_NS = 900.0
 AFTER_CYCLES = 12
-# code pins change 1.5 ns after each input edge, on the 50 ps grid, with 80 ps edges
+# code pins change 1.5 ns after each input edge, on the time grid, with 80 ps edges
 CHANGE_NS = 1.5
 EDGE_NS = 0.08
 TOLERANCE = 0.1e-12
+
+
+def fixed_step():
+    """The fixed time step in ps, STEP_PS unless the run sets step_ps.
+
+    The code changes and the clock period must fall on the grid, so the step has to divide
+    both 1.5 ns and 10 ns exactly.
+    """
+    text = os.environ.get("SIGNOFF_STEP_PS", str(STEP_PS))
+    try:
+        step = float(text)
+    except ValueError as error:
+        raise ValueError(f"step_ps {text!r} is not a number") from error
+    for span_ps in (CHANGE_NS * 1e3, macro.PERIOD * 1e12):
+        if not (step > 0 and abs(span_ps / step - round(span_ps / step)) < 1e-9):
+            raise ValueError(f"a {text} ps step does not divide {span_ps:g} ps")
+    return f"{step:g}p"
 
 
 def profile(first, last):
@@ -54,7 +73,29 @@ def code_sources(codes, level):
     return "\n".join(lines)
 
 
-def deck(codes, stop_ns, start):
+def change_times(codes):
+    """Times in ns at which the code pins start to move."""
+    return [SETTLE_NS + (index - 1) * 10.0 + CHANGE_NS
+            for index in range(1, len(codes)) if codes[index] != codes[index - 1]]
+
+
+def change_steps(launched, delays, changes_ns, count=2):
+    """Delay steps of the first `count` edges whose output follows each code change.
+
+    The first of them is usually still in the line when the code pins move, which is
+    where the dips at code changes were seen.
+    """
+    outputs = launched + delays
+    steps = []
+    for change_ns in changes_ns:
+        first = int(np.searchsorted(outputs, change_ns * 1e-9))
+        if not 0 < first <= delays.size - count:
+            raise edges.WaveformError(f"too few output edges around the change at {change_ns} ns")
+        steps.extend(float(delays[k] - delays[k - 1]) for k in range(first, first + count))
+    return steps
+
+
+def deck(codes, stop_ns, start, step):
     initial = "\n".join(f".ic v({node})={value:.6f}" for node, value in start.items())
     return f"""porspread core with codes stepped at the 50 kHz slope
 {macro.header()}
@@ -64,7 +105,7 @@ def deck(codes, stop_ns, start):
 {initial}
 {macro.TRANSIENT}
 .save v(clk_in) v(clk_out)
-.tran {FIXED_STEP} {stop_ns}n 0 {FIXED_STEP}
+.tran {step} {stop_ns}n 0 {step}
 .control
 set num_threads=1
 set wr_singlescale
@@ -78,18 +119,11 @@ echo run done
 """
 
 
-def main():
-    folder = spice.signoff_setting("dir")
-    vdd = float(spice.signoff_setting("vdd"))
-    window = int(float(spice.signoff_setting("window")))
-    first, last = WINDOWS[window]
-    codes = profile(first, last)
-    stop_ns = SETTLE_NS + (len(codes) + AFTER_CYCLES) * 10.0
-    start = macro.running_start(folder, WORD, codes[0], max_step=FIXED_STEP)
-    spice.run(deck(codes, stop_ns, start), f"steps_{first}", folder)
-    found = macro.read_edges(folder, vdd)
+def figures(found, codes):
+    """Reversals, the largest fall and the smallest step at a code change, over both polarities."""
     counts = []
     drops = []
+    rises = []
     for index in (0, 1):
         inputs = found["clk_in"][index]
         delays = edges.paired_delays(inputs, found["clk_out"][index])
@@ -97,12 +131,33 @@ def main():
         inside = delays[launched > (SETTLE_NS - 30.0) * 1e-9]
         counts.append(edges.reversals(inside, TOLERANCE))
         drops.append(max(0.0, -float(np.min(np.diff(inside)))))
+        rises.extend(change_steps(launched, delays, change_times(codes)))
+    return {
+        "first_code": codes[0],
+        "last_code": codes[-1],
+        "code_steps": sum(1 for a, b in zip(codes, codes[1:]) if b != a),
+        "reversals": sum(counts),
+        "largest_drop_ps": max(drops) * 1e12,
+        "smallest_rise_after_change_ps": min(rises) * 1e12,
+    }
 
-    print(f"first_code = {codes[0]}")
-    print(f"last_code = {codes[-1]}")
-    print(f"code_steps = {sum(1 for a, b in zip(codes, codes[1:]) if b != a)}")
-    print(f"reversals = {sum(counts)}")
-    print(f"largest_drop_ps = {max(drops) * 1e12:.4f}")
+
+def main():
+    folder = spice.signoff_setting("dir")
+    vdd = float(spice.signoff_setting("vdd"))
+    window = int(float(spice.signoff_setting("window")))
+    step = fixed_step()
+    first, last = WINDOWS[window]
+    codes = profile(first, last)
+    stop_ns = SETTLE_NS + (len(codes) + AFTER_CYCLES) * 10.0
+    start = macro.running_start(folder, WORD, codes[0], max_step=step)
+    spice.run(deck(codes, stop_ns, start, step), f"steps_{first}", folder)
+    found = macro.read_edges(folder, vdd)
+    for name, value in figures(found, codes).items():
+        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+    print(f"step_ps = {float(step[:-1]):g}")
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_minutes = {(cpu.ru_utime + cpu.ru_stime) / 60:.1f}")
     return 0
 
 
