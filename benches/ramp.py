@@ -1,5 +1,6 @@
 """ramp bench: trimmed core with the generator, one rising half at 500 kHz on a fixed step, then held at the top."""
 
+import os
 import resource
 import sys
 from pathlib import Path
@@ -15,10 +16,14 @@ HALF_PERIOD = 100
 PERIOD_NS = macro.PERIOD * 1e9
 RELEASE_NS = 25.0
 
-# The whole deck runs on a fixed largest step, start values included. Single edges are
-# compared at 0.1 ps, and an adaptive step moves them by picoseconds wherever a
-# breakpoint or a change of step falls while an edge is in the line.
-FIXED_STEP = "50p"
+# Every deck after the trim search runs on one fixed 100 ps step with truncation-error
+# control off, and every cycle carries the breakpoints of a code change (macro.ramp_deck
+# with fixed set), so held cycles and cycles in which the code changes take the same time
+# points. Single edges are compared at 0.1 ps. With the error control on, held edges moved
+# by up to 0.44 ps and edges at the first code changes by up to 5.8 ps. A 50 ps step read
+# the range 0.8 % short and cost a third more; 100 ps agrees with a 12.5 ps step within
+# 0.1 %.
+FIXED_STEP = "100p"
 
 # settle at code 0, then the held stretch, each of its edges out of the line before ramp rises
 SETTLE_NS = 900.0
@@ -28,13 +33,22 @@ RAISE_NS = HELD_END_NS + 5.0
 DROP_NS = RAISE_NS + HALF_PERIOD * PERIOD_NS
 
 # At 500 kHz the bias lags the top vertex by about 15 % of the swing and settles with a
-# tail of about 300 ns, so the top is read after 1.5 us.
-HOLD_NS = 1500.0
+# tail of about 300 ns. After 1.1 us the top reads 1.3 ps short at tt and 2.7 ps at slow
+# against a reading after 1.5 us.
+HOLD_NS = 1100.0
 TOP_NS = DROP_NS + HOLD_NS
 TOP_EDGES = 8
 STOP_NS = TOP_NS + TOP_EDGES * PERIOD_NS + 15.0
 
+# The swing is compared with the range at the trim word on the bench's own step, because
+# the step moves the range itself by up to 0.8 %. The held stretch at code 0 gives D(0); a
+# second run gives D(255) from a stretch held exactly as long from reset. The trim reads
+# its range at 1.2 V and 27 C, so the comparison runs only there.
+TRIM_VDD = 1.2
+TRIM_TEMP = 27.0
+
 REVERSAL_TOLERANCE = 0.1e-12
+CODE_SAVES = [f"v(code{k})" for k in range(8)]
 
 
 def code_at_end(table, vdd):
@@ -51,18 +65,51 @@ def largest_drop(delays):
     return float(max(0.0, -np.min(np.diff(delays))))
 
 
-def ramp_run(folder, word, vdd, max_step=FIXED_STEP):
+def cycle_points(times, cycle):
+    """Time points of one clock cycle, from its start, in units of 0.01 ps."""
+    start = cycle * macro.PERIOD
+    inside = times[(times >= start) & (times < start + macro.PERIOD)]
+    return set(np.round((inside - start) / 1e-14).astype(np.int64).tolist())
+
+
+def moved_cycles(times, reference, first, last):
+    """Cycles from `first` to `last` whose time points differ from those of `reference`."""
+    expected = cycle_points(times, reference)
+    return sum(cycle_points(times, cycle) != expected for cycle in range(first, last + 1))
+
+
+def held_stretch(folder, word, code, vdd):
+    """Rising delays of the stretch held at `code` from reset, settled as in the ramp run."""
+    start = macro.running_start(folder, word, code, max_step=FIXED_STEP, fixed=True)
+    stop = HELD_END_NS + 15.0
+    deck = macro.ramp_deck(word, stop, RATE, code, RELEASE_NS, [], CODE_SAVES,
+                           start=start, max_step=FIXED_STEP, fixed=True)
+    spice.run(deck, f"held_c{code}", folder)
+    table = spice.read_table(Path(folder) / "edges.txt", ["time"] + CODE_SAVES)
+    if code_at_end(table, vdd) != code:
+        raise spice.SimulationError(f"the held run ended at code {code_at_end(table, vdd)}, not {code}")
+    found = macro.read_edges(folder, vdd)
+    rises = found["clk_in"][0]
+    rising = edges.paired_delays(rises, found["clk_out"][0])
+    os.replace(Path(folder) / "edges.txt", Path(folder) / f"edges_held_c{code}.txt")
+    held = rising[launched(rises, rising.size, SETTLE_NS, HELD_END_NS)]
+    if held.size != HELD_EDGES:
+        raise spice.SimulationError(f"{held.size} edges in the stretch held at code {code}")
+    return held
+
+
+def ramp_run(folder, word, vdd):
     """Figures of one ramp run at a trim word: swing, reversals and the held stretches."""
-    start = macro.running_start(folder, word, 0, max_step=max_step)
-    saves = [f"v(code{k})" for k in range(8)]
-    deck = macro.ramp_deck(word, STOP_NS, RATE, 0, RELEASE_NS, [RAISE_NS, DROP_NS], saves,
-                           start=start, max_step=max_step)
+    start = macro.running_start(folder, word, 0, max_step=FIXED_STEP, fixed=True)
+    deck = macro.ramp_deck(word, STOP_NS, RATE, 0, RELEASE_NS, [RAISE_NS, DROP_NS], CODE_SAVES,
+                           start=start, max_step=FIXED_STEP, fixed=True)
     spice.run(deck, "ramp", folder)
-    table = spice.read_table(Path(folder) / "edges.txt", ["time"] + saves)
+    table = spice.read_table(Path(folder) / "edges.txt", ["time"] + CODE_SAVES)
     found = macro.read_edges(folder, vdd)
     rises, falls = found["clk_in"]
     rising = edges.paired_delays(rises, found["clk_out"][0])
     falling = edges.paired_delays(falls, found["clk_out"][1])
+    os.replace(Path(folder) / "edges.txt", Path(folder) / "edges_ramp.txt")
 
     held = rising[launched(rises, rising.size, SETTLE_NS, HELD_END_NS)]
     top = rising[launched(rises, rising.size, TOP_NS, TOP_NS + TOP_EDGES * PERIOD_NS)]
@@ -76,35 +123,47 @@ def ramp_run(folder, word, vdd, max_step=FIXED_STEP):
     reversals = (edges.reversals(rising_half, REVERSAL_TOLERANCE)
                  + edges.reversals(falling_half, REVERSAL_TOLERANCE))
 
+    # whole cycles of the rising half against the last held cycle
+    cycles = (int(np.ceil(RAISE_NS / PERIOD_NS)), int(DROP_NS // PERIOD_NS) - 1)
+    moved = moved_cycles(table["time"], int(HELD_END_NS // PERIOD_NS) - 1, *cycles)
+
     return {
         "top_code": code_at_end(table, vdd),
-        "swing_ns": float(np.mean(top) - np.mean(held)) * 1e9,
+        "held_ns": float(np.mean(held)) * 1e9,
+        "top_ns": float(np.mean(top)) * 1e9,
         "reversals": reversals,
         "largest_drop_ps": max(largest_drop(rising_half), largest_drop(falling_half)) * 1e12,
         "repeat_ps": float(np.ptp(held)) * 1e12,
         "top_repeat_ps": float(np.ptp(top)) * 1e12,
         "top_settling_ps": float(np.mean(top) - np.mean(before_top)) * 1e12,
-        "rising_ps": rising * 1e12,
-        "falling_ps": falling * 1e12,
+        "moved_grid_cycles": moved,
     }
 
 
 def main():
     folder = spice.signoff_setting("dir")
     vdd = float(spice.signoff_setting("vdd"))
-    word, ranges = macro.trim_search(folder)
+    temp = float(spice.signoff_setting("temp"))
+    word, ranges = macro.trim_search(folder, TRIM_VDD, TRIM_TEMP)
     figures = ramp_run(folder, word, vdd)
-    swing = figures["swing_ns"]
+    swing = figures["top_ns"] - figures["held_ns"]
 
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"word = {word}")
     print(f"top_code = {figures['top_code']}")
     print(f"swing_ns = {swing:.4f}")
-    print(f"trim_range_ns = {ranges[word]:.4f}")
-    print(f"trim_error_pct = {abs(100 * (swing - ranges[word]) / ranges[word]):.3f}")
+    print(f"trim_search_range_ns = {ranges[word]:.4f}")
+    if (vdd, temp) == (TRIM_VDD, TRIM_TEMP):
+        top_held = held_stretch(folder, word, 255, vdd)
+        held_range = float(np.mean(top_held)) * 1e9 - figures["held_ns"]
+        print(f"trim_range_ns = {held_range:.4f}")
+        print(f"trim_error_pct = {abs(100 * (swing - held_range) / held_range):.3f}")
+        print(f"top_held_repeat_ps = {float(np.ptp(top_held)) * 1e12:.4f}")
     print(f"reversals = {figures['reversals']}")
     for name in ("largest_drop_ps", "repeat_ps", "top_repeat_ps", "top_settling_ps"):
         print(f"{name} = {figures[name]:.4f}")
+    print(f"moved_grid_cycles = {figures['moved_grid_cycles']}")
+
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_min = {(cpu.ru_utime + cpu.ru_stime) / 60:.1f}")
     return 0
 

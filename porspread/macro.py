@@ -21,6 +21,30 @@ MAX_STEP = "100p"
 # with the generator 3.4 times slower than the held ones; 'set xtrtol' keeps them equal.
 KEEP_TRTOL = f"set xtrtol={TRTOL}"
 
+# With `fixed` set, a deck turns truncation-error control off, so the step is the largest
+# step everywhere except just after a breakpoint and every cycle takes the same time points.
+# With the control on, the points of a held cycle wander from cycle to cycle, which moved
+# single edges of the ramp run by up to 0.44 ps.
+FIXED_TRTOL = 1e9
+# Newton limit of a time point, raised so that no step is cut for its iteration count
+FIXED_ITERATIONS = 40
+# At reltol 1e-3 a held delay still jumped by a few hundredths of a picosecond every few
+# dozen cycles, where a node's Newton iteration count changed. 1e-4 costs about a quarter
+# more on the fixed step and held delays then repeat within 0.001 ps.
+FIXED_RELTOL = 1e-4
+
+
+def transient_options(fixed=False):
+    """The transient options line, with truncation-error control off when `fixed`."""
+    if not fixed:
+        return TRANSIENT
+    return f".options method=gear reltol={FIXED_RELTOL:g} trtol={FIXED_TRTOL:g} itl4={FIXED_ITERATIONS}"
+
+
+def keep_trtol(fixed=False):
+    """The control line that stops an XSPICE device from lowering trtol."""
+    return f"set xtrtol={FIXED_TRTOL:g}" if fixed else KEEP_TRTOL
+
 
 def bit_sources(prefix, value, bits, level):
     """Static logic levels for the pins prefix0..prefixN-1 of a binary word."""
@@ -57,11 +81,11 @@ def core_instance():
 FILTERED_GATES = ("xcore.xline.nstarve", "xcore.xline.pstarve")
 
 
-def held_deck(word, code, cycles, vdd=None, temp=None, start=None, max_step=MAX_STEP):
+def held_deck(word, code, cycles, vdd=None, temp=None, start=None, max_step=MAX_STEP, fixed=False):
     """Deck of the core at a held code and trim word, writing clk_in, clk_out and the gates.
 
-    `start` maps filtered gate nodes to the voltages they begin the transient at, and
-    `max_step` is the largest time step.
+    `start` maps filtered gate nodes to the voltages they begin the transient at,
+    `max_step` is the largest time step and `fixed` turns truncation-error control off.
     """
     initial = "\n".join(f".ic v({node})={value:.6f}" for node, value in (start or {}).items())
     gates = " ".join(f"v({node})" for node in FILTERED_GATES)
@@ -72,7 +96,7 @@ def held_deck(word, code, cycles, vdd=None, temp=None, start=None, max_step=MAX_
 {bit_sources('code', code, 8, '{vddd}')}
 {core_instance()}
 {initial}
-{TRANSIENT}
+{transient_options(fixed)}
 .save v(clk_in) v(clk_out) {gates}
 .tran {max_step} {cycles * PERIOD * 1e9:.1f}n 0 {max_step}
 .control
@@ -175,33 +199,64 @@ def gate_means(folder, name, start_ns, stop_ns):
     return means, {node: float(table[column][0]) for node, column in zip(FILTERED_GATES, columns)}
 
 
-def running_start(folder, word, code, vdd=None, temp=None, cycles=3, max_step=MAX_STEP):
+def running_start(folder, word, code, vdd=None, temp=None, cycles=3, max_step=MAX_STEP, fixed=False):
     """Filter start values that leave the gates at their running level, refined once.
 
     A run from the operating point gives the resting level and the kick, as in
     settled_start but averaged over whole cycles. A second run from those start values
     measures what is left of the kick, and the returned values remove it as well. Each
     run lasts `cycles` cycles and the averages skip the first. The runs take the same
-    largest step as the deck the values are for, because the kick depends on it.
+    stepping as the deck the values are for, because the kick depends on it.
     """
     window = (PERIOD * 1e9, cycles * PERIOD * 1e9)
-    spice.run(held_deck(word, code, cycles, vdd, temp, max_step=max_step), f"kick_w{word}_c{code}", folder)
+    spice.run(held_deck(word, code, cycles, vdd, temp, max_step=max_step, fixed=fixed),
+              f"kick_w{word}_c{code}", folder)
     running, resting = gate_means(folder, "edges.txt", *window)
     start = {node: resting[node] - (running[node] - resting[node]) for node in FILTERED_GATES}
 
-    spice.run(held_deck(word, code, cycles, vdd, temp, start, max_step), f"kick_check_w{word}_c{code}", folder)
+    spice.run(held_deck(word, code, cycles, vdd, temp, start, max_step, fixed),
+              f"kick_check_w{word}_c{code}", folder)
     running, _ = gate_means(folder, "edges.txt", *window)
     return {node: start[node] - (running[node] - resting[node]) for node in FILTERED_GATES}
 
 
 VVP = ROOT / "build" / "rtl" / "modgen_cosim.vvp"
+SAMPLE_DELAY_PS = 10.0
+LOGIC_DELAY_PS = 150.0
 
 
-def generator(rate, hold_code, release_ns, ramp_edges_ns):
+def step_ps(max_step):
+    """A step written as ngspice takes it ('50p', '0.1n') in picoseconds."""
+    scale = {"f": 1e-3, "p": 1.0, "n": 1e3}
+    text = str(max_step).strip().lower()
+    try:
+        return float(text[:-1]) * scale[text[-1]]
+    except (KeyError, ValueError, IndexError) as error:
+        raise ValueError(f"step {max_step!r} is not a number of fs, ps or ns") from error
+
+
+def aligned_logic_delay(max_step):
+    """Generator delay that puts every code change on a whole number of fixed steps.
+
+    After a breakpoint on a whole number of steps, ngspice restarts with a tenth of the
+    step and doubles it, so the points then lie half a step off the whole numbers. The
+    generator samples its clock at such a point and its code bridges post a breakpoint
+    where the code changes. On a whole number of steps that breakpoint leaves the later
+    points of the cycle in place; half a step off, it shifts them for the rest of the half
+    cycle, which moved an edge in the line by up to 3 ps on the 50 ps step.
+    """
+    step = step_ps(max_step)
+    return LOGIC_DELAY_PS + (step / 2 - SAMPLE_DELAY_PS - LOGIC_DELAY_PS) % step
+
+
+def generator(rate, hold_code, release_ns, ramp_edges_ns, logic_delay_ps=LOGIC_DELAY_PS, marker=False):
     """The modulation generator through d_cosim, in front of the core's code pins.
 
     ramp_edges_ns lists the times at which the ramp pin toggles, starting low. The code
-    reaches the core through standard-cell buffers, as it would from the generator's flops.
+    reaches the core through standard-cell buffers, as it would from the generator's flops,
+    `logic_delay_ps` after the generator samples its clock. With `marker` set, a bridge
+    that drives nothing toggles that long after every clock edge, so every cycle carries
+    the breakpoint of a code change whether the code changes or not.
     """
     if not VVP.is_file():
         raise spice.SimulationError(f"{VVP} is missing; run 'make rtl' first")
@@ -222,33 +277,43 @@ Vramp ramp 0 pwl({' '.join(ramp_points)})
 Alogic_in [{' '.join(inputs)}] [{' '.join('d_' + n for n in inputs)}] logic_in
 Agenerator [{' '.join('d_' + n for n in inputs)}] [{' '.join(f'd_code{k}' for k in range(7, -1, -1))}] modgen
 Alogic_out [{' '.join(f'd_code{k}' for k in range(7, -1, -1))}] [{' '.join(f'q_code{k}' for k in range(7, -1, -1))}] logic_out
-.model logic_in adc_bridge in_low={{vddd/2}} in_high={{vddd/2}} rise_delay=10p fall_delay=10p
-.model modgen d_cosim simulation="ivlng" sim_args=["{VVP}"] delay=150p
+.model logic_in adc_bridge in_low={{vddd/2}} in_high={{vddd/2}} rise_delay={SAMPLE_DELAY_PS:g}p fall_delay={SAMPLE_DELAY_PS:g}p
+.model modgen d_cosim simulation="ivlng" sim_args=["{VVP}"] delay={logic_delay_ps:g}p
 .model logic_out dac_bridge out_low=0 out_high={{vddd}} t_rise=80p t_fall=80p
-""" + "\n".join(f"xcodebuf{k} code{k} q_code{k} vddd 0 sg13g2_buf_1" for k in range(8)) + "\n"
+""" + "\n".join(f"xcodebuf{k} code{k} q_code{k} vddd 0 sg13g2_buf_1" for k in range(8)) + "\n" + (f"""
+* breakpoints of a code change in every cycle
+Amarker d_clk_logic d_marker marker_delay
+Amarker_out [d_marker] [marker] logic_out
+.model marker_delay d_buffer rise_delay={logic_delay_ps:g}p fall_delay={logic_delay_ps:g}p
+Rmarker marker 0 1meg
+""" if marker else "")
 
 
 def ramp_deck(word, stop_ns, rate, hold_code, release_ns, ramp_edges_ns, saves, vdd=None, temp=None,
-              start=None, max_step=MAX_STEP):
+              start=None, max_step=MAX_STEP, fixed=False):
     """Deck of the core driven by the generator, writing clk_in, clk_out and `saves`.
 
-    `start` maps filtered gate nodes to their start voltages, and `max_step` is the
-    largest time step.
+    `start` maps filtered gate nodes to their start voltages, `max_step` is the largest
+    time step and `fixed` turns truncation-error control off, puts the code changes on the
+    grid of that step and marks their breakpoints in every cycle. Without the marker, the
+    few extra points of a cycle in which the code changed moved the edge then in the line
+    by up to 3 ps on the 50 ps step.
     """
     initial = "\n".join(f".ic v({node})={value:.6f}" for node, value in (start or {}).items())
+    delay = aligned_logic_delay(max_step) if fixed else LOGIC_DELAY_PS
     return f"""porspread core in ramp mode
 {header()}
 {conditions(vdd, temp)}
 {bit_sources('trim', word, 4, '{vddd}')}
-{generator(rate, hold_code, release_ns, ramp_edges_ns)}
+{generator(rate, hold_code, release_ns, ramp_edges_ns, delay, fixed)}
 {core_instance()}
 {initial}
-{TRANSIENT}
+{transient_options(fixed)}
 .save v(clk_in) v(clk_out) {' '.join(saves)}
 .tran {max_step} {stop_ns}n 0 {max_step}
 .control
 set num_threads=1
-{KEEP_TRTOL}
+{keep_trtol(fixed)}
 set wr_singlescale
 set wr_vecnames
 option numdgt=12

@@ -37,3 +37,28 @@ def test_gate_means_average_over_the_window(tmp_path):
     assert abs(means[macro.FILTERED_GATES[0]] - 0.401) < 1e-9
     assert abs(means[macro.FILTERED_GATES[1]] - 0.6) < 1e-9
     assert first[macro.FILTERED_GATES[0]] == 0.4
+
+
+def test_fixed_ramp_deck_turns_error_control_off_and_marks_code_changes(monkeypatch):
+    monkeypatch.setattr(macro, "header", lambda: "* header\n")
+    deck = macro.ramp_deck(6, 100.0, 3, 0, 25.0, [45.0], [], max_step="50p", fixed=True)
+    assert f"trtol={macro.FIXED_TRTOL:g}" in deck and f"set xtrtol={macro.FIXED_TRTOL:g}" in deck
+    assert "delay=165p" in deck and "rise_delay=165p fall_delay=165p" in deck
+    assert "Amarker d_clk_logic" in deck
+    plain = macro.ramp_deck(6, 100.0, 3, 0, 25.0, [45.0], [], max_step="50p")
+    assert "Amarker" not in plain and "delay=150p" in plain and f"trtol={macro.TRTOL}" in plain
+
+
+def test_code_changes_land_on_whole_steps():
+    for step in ("100p", "50p", "25p", "20p", "12.5p"):
+        size = macro.step_ps(step)
+        sampled = size / 2 + macro.SAMPLE_DELAY_PS
+        changed = sampled + macro.aligned_logic_delay(step)
+        assert abs(changed / size - round(changed / size)) < 1e-9
+    assert macro.step_ps("0.1n") == 100.0
+
+
+def test_held_deck_takes_the_fixed_stepping(monkeypatch):
+    monkeypatch.setattr(macro, "header", lambda: "* header\n")
+    assert f"trtol={macro.FIXED_TRTOL:g}" in macro.held_deck(6, 0, 3, max_step="50p", fixed=True)
+    assert macro.TRANSIENT in macro.held_deck(6, 0, 3)
