@@ -10,7 +10,8 @@ inverters on the slow line edges. The bias term is the noise of the two filtered
 gates weighted by the starving devices' gm/I and by the half of the delay that each gate
 governs, summed as one output, so noise that reaches both gates adds with its sign.
 The line term is scaled by the ratio that a seeded-noise transient measured against the
-formula (see LINE_CALIBRATION).
+formula (see LINE_CALIBRATION), and the kT/C charge that the node between each carrying
+starving device and its switch holds when the transition starts is added to it.
 """
 
 import math
@@ -30,6 +31,7 @@ TRIM_WORD = 8
 STOP_NS = 30.0
 WHITE_HZ = 500e6      # well above the bias filters, below the devices' own poles
 STEP_V = 1e-3         # gate step for gm
+STACK_HZ = 100e6      # the stack node's admittance is read here
 # The seeded-noise calibration (make jitter-calibration) measured the line's edges 1.325
 # times above the transition formula at slow, 85 C, code 255, with 204 edges (about 5 %
 # statistical error), so the line term is scaled by this and the calibration checks it.
@@ -58,13 +60,15 @@ def includes():
             f".include {spice.signoff_setting('netlist')}\n")
 
 
-def transient_deck(code):
+def transient_deck(code, start):
     saved = " ".join(f"v({node})" for node in SAVED)
+    initial = "\n".join(f".ic v({node})={value:.6f}" for node, value in start.items())
     return f"""porspread core transitions
 {macro.header()}
 {macro.bit_sources('trim', TRIM_WORD, 4, '{vddd}')}
 {macro.bit_sources('code', code, 8, '{vddd}')}
 {macro.core_instance()}
+{initial}
 .options method=gear reltol=1e-4
 .save {saved}
 .tran 20p {STOP_NS}n 0 20p
@@ -118,6 +122,43 @@ echo run done
 .endc
 .end
 """
+
+
+def stack_deck(vdd, gate_n, gate_p, polarity):
+    """The inverter just before its transition, with a test current into the stack node.
+
+    The starving device holds the node between it and the open switch at a rail, and the
+    charge the node then holds, with its kT/C noise, is passed to the output when the
+    switch closes. The node's capacitance is read from its admittance.
+    """
+    node, level, held = ("ptop", "{vdd}", "0") if polarity == "rising" else ("nbottom", "0", "{vdd}")
+    return f"""porspread stack node capacitance
+.include {spice.signoff_setting('header')}
+.include {macro.ROOT / 'cells' / 'delay_line.spice'}
+Vvdd vdd 0 {{vdd}}
+Vgate_n gate_n 0 {gate_n}
+Vgate_p gate_p 0 {gate_p}
+Vin in 0 {level}
+xinverter in out gate_n gate_p vdd 0 delay_line_inverter
+Vhold out 0 {held}
+Itest 0 xinverter.{node} dc 0 ac 1
+.control
+set num_threads=1
+ac lin 1 {STACK_HZ} {STACK_HZ}
+let capacitance = imag(1 / v(xinverter.{node})) / (2 * pi * {STACK_HZ})
+print capacitance
+echo run done
+.endc
+.end
+"""
+
+
+def temperature(header):
+    """Kelvin of the corner's .temp line."""
+    found = re.findall(r"^\.temp\s+(\S+)", Path(header).read_text(), re.M)
+    if len(found) != 1:
+        raise spice.SimulationError(f"expected one .temp line in {header}, found {len(found)}")
+    return float(found[0]) + 273.15
 
 
 def buffer_deck(vdd, block, node, pins):
@@ -227,7 +268,9 @@ def line_terms(folder, code, vdd):
     Returns the transient's table, the line delay, and for each polarity the ramp time,
     the carried current, its white noise density and the carrying gate's gm/I.
     """
-    spice.run(transient_deck(code), "transitions", folder)
+    # filters start at their running level, so the gates sit where the line runs them
+    start = macro.settled_start(folder, TRIM_WORD, code)
+    spice.run(transient_deck(code, start), "transitions", folder)
     table = spice.read_table(Path(folder) / "transitions.txt", ["time"] + [f"v({n})" for n in SAVED])
     ckp_rising = edges.crossings(table["time"], table["v(xcore.ckp)"], vdd / 2)[0]
     dp_rising = edges.crossings(table["time"], table["v(xcore.dp)"], vdd / 2)[0]
@@ -246,6 +289,8 @@ def line_terms(folder, code, vdd):
             "white": spice.measured(log, "onoise_spectrum") ** 2,
             "sensitivity": (spice.measured(log, "stepped") - current) / STEP_V / current,
         }
+        log = spice.run(stack_deck(vdd, gate_n, gate_p, polarity), f"stack_{polarity}", folder)
+        terms[polarity]["stack"] = spice.measured(log, "capacitance")
     return table, delay, terms
 
 
@@ -264,7 +309,11 @@ def main():
 
     table, delay, terms = line_terms(folder, code, vdd)
     formula = line_formula(terms)
-    line = LINE_CALIBRATION * formula
+    kelvin = temperature(spice.signoff_setting("header"))
+    sampled = {polarity: jitter.sampled_variance(term["stack"], kelvin, term["current"])
+               for polarity, term in terms.items()}
+    stack = math.sqrt(jitter.line_variance(CELLS, sampled["rising"], sampled["falling"]))
+    line = math.hypot(LINE_CALIBRATION * formula, stack)
 
     # buffers: the larger polarity of each node, nodes in series
     buffers = 0.0
@@ -291,7 +340,10 @@ def main():
     print(f"ramp_fall_ns = {terms['falling']['ramp'] * 1e9:.4f}")
     print(f"gm_over_i_n = {terms['falling']['sensitivity']:.4f}")
     print(f"gm_over_i_p = {terms['rising']['sensitivity']:.4f}")
+    print(f"stack_pf_p = {terms['rising']['stack'] * 1e12:.4f}")
+    print(f"stack_pf_n = {terms['falling']['stack'] * 1e12:.4f}")
     print(f"line_formula_ps = {formula * 1e12:.4f}")
+    print(f"stack_ps = {stack * 1e12:.4f}")
     for name, value in parts.items():
         print(f"{name}_ps = {value * 1e12:.4f}")
     print(f"bias_ps = {jitter.total(coherent) * 1e12:.4f}")

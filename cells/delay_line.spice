@@ -2,7 +2,7 @@
 
 * current-starved inverter
 .subckt delay_line_inverter in out nstarve pstarve vdd vss
-XMpstarve ptop pstarve vdd vdd sg13_lv_pmos w=80u l=0.5u ng=16 ; wide for slow 1.08 V headroom
+XMpstarve ptop pstarve vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8 ; high overdrive for low gm/I, small ptop charge
 XMpswitch out in ptop vdd sg13_lv_pmos w=7.7u l=0.13u ng=4 ; sized to center rise and fall
 XMnswitch out in nbottom vss sg13_lv_nmos w=8u l=0.13u ng=4 ; small drop at 390 uA
 XMnstarve nbottom nstarve vss vss sg13_lv_nmos w=48u l=1u ng=24 ; twice the bias diode
@@ -14,7 +14,7 @@ Xp inp outp nstarve pstarve vdd vss delay_line_inverter
 Xn inn outn nstarve pstarve vdd vss delay_line_inverter
 
 * keeper at a quarter of the main current
-XMkeeper_pstarve ktop pstarve vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4 ; quarter of main starve
+XMkeeper_pstarve ktop pstarve vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 ; quarter of main starve
 XMkeeper_p_outp outp outn ktop vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; quarter of main switch
 XMkeeper_p_outn outn outp ktop vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; quarter of main switch
 XMkeeper_n_outp outp outn kbottom vss sg13_lv_nmos w=2u l=0.13u ng=1 ; quarter of main switch
@@ -22,8 +22,8 @@ XMkeeper_n_outn outn outp kbottom vss sg13_lv_nmos w=2u l=0.13u ng=1 ; quarter o
 XMkeeper_nstarve kbottom nstarve vss vss sg13_lv_nmos w=12u l=1u ng=6 ; quarter of main starve
 
 * node load
-XCloadp outp vss cap_cmim w=8.6u l=8.6u ; sets 5.0 ns range at tt
-XCloadn outn vss cap_cmim w=8.6u l=8.6u ; sets 5.0 ns range at tt
+XCloadp outp vss cap_cmim w=8.55u l=8.55u ; 4.47 ns range at tt, word 8
+XCloadn outn vss cap_cmim w=8.55u l=8.55u ; 4.47 ns range at tt, word 8
 .ends delay_line_cell
 
 .subckt delay_line_bias iout idump nstarve pstarve vdd vss
@@ -33,19 +33,19 @@ XMbias iout iout vss vss sg13_lv_nmos w=24u l=1u ng=12 ; 0.53 V at 212 uA, slow 
 XMdump idump idump vss vss sg13_lv_nmos w=12u l=1u ng=6 ; half the bias diode, for the dump switch headroom at code 255
 
 * PMOS bias copy
-* A plain copy of iout into a long PMOS diode. It replaces a trim loop whose noise was
+* A plain copy of iout into a PMOS diode. It replaces a trim loop whose noise was
 * most of the jitter figure. Duty and skew hold without it at every corner and code.
 XMcopy pdiode iout vss vss sg13_lv_nmos w=48u l=1u ng=24 ; twice the bias diode, halves the copy's relative noise
-XMpdiode pdiode pdiode vdd vdd sg13_lv_pmos w=82.4u l=0.5u ng=16 ; about the starving device, equal currents at tt, code 128
+XMpdiode pdiode pdiode vdd vdd sg13_lv_pmos w=37u l=0.5u ng=8 ; PMOS current a little above NMOS, centres rise and fall at the output
 
 * bias filters
-* Both time constants count the starving gates (15 to 18 pF a rail) and come
-* out between 130 and 180 ns at every corner and code. Two capacitors a rail halve
+* Both time constants count the starving gates and match within 6 % at every
+* corner and code, 93 to 132 ns from the diode node to the gates. Two capacitors a rail halve
 * the resistors' kT/C noise power, which the jitter estimate charges to the bias.
 XRn iout nstarve vss rppd w=2u l=18u b=0 ; 2.4 kohm
 XCn1 nstarve vss cap_cmim w=100u l=100u ; 15 pF
 XCn2 nstarve vss cap_cmim w=100u l=100u ; 15 pF
-XRp pdiode pstarve vss rppd w=2u l=15u b=0 ; 2.0 kohm, less than the NMOS side for the PMOS diode's higher 1/gm
+XRp pdiode pstarve vss rppd w=2u l=22u b=0 ; 3.0 kohm, same time constant as the NMOS side
 XCp1 pstarve vdd cap_cmim w=100u l=100u ; to vdd, follows supply
 XCp2 pstarve vdd cap_cmim w=100u l=100u ; to vdd, follows supply
 .ends delay_line_bias

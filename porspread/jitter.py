@@ -13,6 +13,7 @@ import math
 
 import numpy as np
 
+BOLTZMANN = 1.380649e-23
 BAND_LOW_HZ = 12e3
 BAND_HIGH_HZ = 20e6
 # a transition variance of 1 ns^2 or more means seconds and squared seconds were mixed up
@@ -72,3 +73,10 @@ def total(parts):
     if any(not (math.isfinite(v) and v >= 0) for v in values):
         raise ValueError("jitter parts must be finite and not negative")
     return math.sqrt(sum(v * v for v in values))
+
+
+def sampled_variance(capacitance, kelvin, current):
+    """Edge-time variance in s^2 from the kT/C charge held on a stack node when its transition starts."""
+    if not (capacitance >= 0 and kelvin > 0 and current > 0):
+        raise ValueError("sampled charge needs capacitance >= 0, temperature > 0 K and current > 0")
+    return BOLTZMANN * kelvin * capacitance / current**2

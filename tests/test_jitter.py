@@ -133,3 +133,16 @@ def test_noise_source_outside_the_groups_fails():
     text = (CASES / "bias.log").read_text() + "onoise_total_n.xoutput.xmsense1n.nsg13_lv_nmos_idid = 1e-13\n"
     with pytest.raises(bench.spice.SimulationError):
         bench.group_rms(text)
+
+
+def test_sampled_stack_charge():
+    # 186 fF at 85 C holds sqrt(kTC) = 30.3 aC, which at 150 uA is 0.202 ps
+    sigma = math.sqrt(jitter.sampled_variance(186e-15, 358.15, 150e-6))
+    assert sigma == close(0.2022e-12, rel=0.002)
+    assert jitter.sampled_variance(372e-15, 358.15, 150e-6) == close(2 * sigma**2)
+
+
+@pytest.mark.parametrize("arguments", [(-1e-15, 300.0, 1e-4), (1e-13, 0.0, 1e-4), (1e-13, 300.0, 0.0)])
+def test_bad_sampled_charge_fails(arguments):
+    with pytest.raises(ValueError):
+        jitter.sampled_variance(*arguments)
