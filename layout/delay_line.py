@@ -91,13 +91,18 @@ def label(cell, metal, text, x, y, size=0.4):
     cell.shapes(L[metal + "pin"]).insert(pya.DText(text, pya.DTrans(pya.DVector(x, y))))
 
 
+def span(l, ng):
+    """Drawn width of ng fingers of length l."""
+    return ng * (l + 0.38) + 0.30
+
+
 class Mos:
     """A multi-finger PCell with its strips and gates, active lower left at (x, y)."""
 
     def __init__(self, cell, kind, w, l, ng, x, y):
         self.cell, self.w, self.l, self.ng, self.x, self.y = cell, w / ng, l, ng, x, y
         self.pitch = l + 0.38
-        self.width = ng * self.pitch + 0.30
+        self.width = span(l, ng)
         device = pcell(kind, w=um(w), l=um(l), ng=int(ng))
         cell.insert(pya.DCellInstArray(device.cell_index(), pya.DTrans(pya.DVector(x, y))))
 
@@ -214,10 +219,13 @@ def half_cell(dummy=False):
     ptop = pswitch.strap(first, pswitch.w - 0.55, pswitch.w - 0.15)
     ktop = pkeeper.strap(first, pkeeper.w - 0.55, pkeeper.w - 0.15)
 
-    # PMOS starving devices, gates towards the switches, sources up to the vdd rail
-    pstarve = Mos(cell, "pmos", starve_p["w"], starve_p["l"], int(starve_p["ng"]), X_STARVE, Y_PSTARVE)
+    # PMOS starving devices, gates towards the switches, sources up to the vdd rail; the
+    # main one is centred over the ptop risers and kept clear of the keeper's
     keeper_ng = int(keeper_ps["ng"]) // 2
     keeper_t = Mos(cell, "pmos", keeper_ps["w"] / 2, keeper_ps["l"], keeper_ng, X_KEEPER - 0.2, Y_PSTARVE)
+    width = span(starve_p["l"], starve_p["ng"])
+    x_pstarve = min(X_OUT - width / 2, keeper_t.x - 1.0 - width)
+    pstarve = Mos(cell, "pmos", starve_p["w"], starve_p["l"], int(starve_p["ng"]), x_pstarve, Y_PSTARVE)
     gate_bar(cell, [pstarve], Y_PSTARVE - 0.48, Y_PSTARVE - 0.18, *bus)
     gate_bar(cell, [keeper_t], Y_PSTARVE - 0.48, Y_PSTARVE - 0.18)
     top = Y_PSTARVE + pstarve.w
@@ -333,7 +341,7 @@ STRIP_VSS = -19.65
 Y_NMOS, Y_PDIODE = -22.6, -24.4
 X_PDIODE, X_BIAS, X_DUMP = 1.0, 17.6, 69.7
 Y_RN, Y_RP = -27.0, -31.0
-X_IOUT, X_PDIODE_RISER, X_DUMP_RISER = 19.32, 42.0, 73.7
+X_IOUT, X_DUMP_RISER = 19.32, 73.7
 Y_PDIODE_BUS = -32.5
 STRIP_VSS_SPAN = (16.6, 82.0)
 MIM_MAX = 5625.0
@@ -405,18 +413,19 @@ def bias_strip(top, cell_x):
     stack(top, X_DUMP_RISER, idump, 2, 3)
     label(top, "m3", "idump", X_DUMP_RISER, (y_gate + idump) / 2, 0.25)
 
-    # pdiode: copy drain, PMOS diode gate and drain, Rp's far end
-    x_pd = X_PDIODE + 4.0
+    # pdiode: copy drain just past the longer resistor, PMOS diode gate and drain, Rp's far end
+    x_pd = mpd.x + mpd.width / 2
+    x_copy = max(rn_out, rp_out) + 1.0
     vertical(top, x_pd, Y_PDIODE_BUS - 0.2, mpd_drain + 0.2)
     stack(top, x_pd, mpd_gate, 1, 3)
     stack(top, x_pd, mpd_drain, 2, 3)
-    vertical(top, X_PDIODE_RISER, Y_PDIODE_BUS - 0.2, drain_copy + 0.2)
-    stack(top, X_PDIODE_RISER, drain_copy, 2, 3)
+    vertical(top, x_copy, Y_PDIODE_BUS - 0.2, drain_copy + 0.2)
+    stack(top, x_copy, drain_copy, 2, 3)
     vertical(top, X_IOUT, Y_PDIODE_BUS - 0.2, rp_y + 0.2)
     stack(top, X_IOUT, rp_y, 1, 3)
-    for x in (x_pd, X_IOUT, X_PDIODE_RISER):
+    for x in (x_pd, X_IOUT, x_copy):
         stack(top, x, Y_PDIODE_BUS, 3, 4)
-    rect(top, "m4", x_pd - 0.2, Y_PDIODE_BUS - 0.2, X_PDIODE_RISER + 0.2, Y_PDIODE_BUS + 0.2)
+    rect(top, "m4", x_pd - 0.2, Y_PDIODE_BUS - 0.2, x_copy + 0.2, Y_PDIODE_BUS + 0.2)
 
     # filtered biases up to the first cell's bias bars
     first = cell_x[1]
@@ -493,9 +502,12 @@ def main():
     dummy = unit_cell(half_cell(dummy=True), dummy=True)
     top = ly.create_cell("delay_line")
     cell_x = [index * PITCH for index in range(CELLS + 2)]
+    # Every other cell is flipped about the vss rail. The keeper's two cross risers cannot
+    # see the same neighbours, so the p and n paths take the heavier one in turn.
     for index, x in enumerate(cell_x):
         kind = dummy if index in (0, CELLS + 1) else unit
-        top.insert(pya.DCellInstArray(kind.cell_index(), pya.DTrans(pya.DVector(x, 0))))
+        flip = pya.DTrans.M0 if index % 2 == 0 else pya.DTrans.R0
+        top.insert(pya.DCellInstArray(kind.cell_index(), pya.DTrans(flip, x, 0)))
     length = cell_x[-1] + PITCH
 
     # clock in at the left edge, line out at the right edge, across the dummies
