@@ -131,10 +131,73 @@ Jitter
   buffer node at mid-rail with its inputs where the transient had them at the crossing,
   and the output stage's sense node dominates it.
 
-  At code 255 (jitter bench, schematic) the estimate is 2.865 ps at slow, 85 C (line
+  At code 255 (jitter bench, schematic) the estimate was then 2.865 ps at slow, 85 C (line
   2.386 ps, line bias 1.281 ps, DAC 0.755 ps, mirror 0.351 ps, buffers 0.421 ps), 2.954 ps
-  at slow, 0 C, 2.761 ps at tt and 2.891 ps at fast. The line term stays above its 1.8 ps
+  at slow, 0 C, 2.761 ps at tt and 2.891 ps at fast. The line term stayed above its 1.8 ps
   budget, which needs a change to the line cells themselves.
+
+Jitter transient started at the resting bias
+  The bench's 30 ns transient started from the operating point, so the starving gates
+  still carried the start-up kick while the ramp times were read. It now starts from the
+  settled filter values of the other held benches (``macro.settled_start``). At slow,
+  85 C, code 255 (schematic) the line delay moved from 11.97 to 11.49 ns and the estimate
+  from 2.97 to 2.93 ps.
+
+Charge held on the stack nodes
+  The transition formula counts the noise that the carrying devices pass during the ramp.
+  Before a transition, though, the starving device holds the node between itself and its
+  open switch (ptop or nbottom) at the rail through its channel, so that node carries a
+  kT/C charge, and the charge goes to the output when the switch closes. On the line as it
+  stood each of these nodes held about 186 fF at slow, 85 C (admittance of one inverter at
+  its hold bias at 100 MHz), half of it the starving device's channel, which is 0.20 ps
+  a transition at 150 uA against about 0.65 ps from the formula. The seeded-noise
+  calibration injects noise into the 32 output nodes only, so it leaves this term out as
+  well. The bench now reads both stack nodes' capacitance and adds
+  16 (kT C_p / I_p^2 + kT C_n / I_n^2) / 4 to the line's variance (``stack_ps``). With it
+  the line as it stood read 2.98 ps at slow, 85 C, 3.05 ps at fast, 85 C, 3.07 ps at
+  slow, 0 C and 3.08 ps at slow, 85 C, 1.32 V (code 255, schematic), all but the first
+  over the 3.0 ps limit.
+
+Line budget, three attempts
+  The line's own term has a budget of 1.8 ps (row ``jitter_line_budget``). The NMOS
+  starving overdrive cannot rise, because the bias diode's voltage is the DAC's output
+  and the DAC has no headroom left for it. Each attempt below kept the line's range at
+  word 8 equal to the old line's (4.47 ns at tt, ``line`` bench, schematic) by retuning
+  the load capacitors, because a smaller range would be trimmed to a lower current and
+  longer delays. Figures are from the jitter bench at code 255 on the schematic, with the
+  stack term.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Line
+       - Line term, slow and fast at 85 C
+       - Largest jitter row
+       - Remark
+     * - PMOS starving devices 80/0.5 um (as landed)
+       - 2.50, 2.58 ps
+       - 3.08 ps (slow, 1.32 V)
+       - ptop 186 fF, PMOS gm/I 9.6 /V
+     * - 1. PMOS devices 80/1 um, loads 9.05 um, Rp 1.8 kohm
+       - 2.42, 2.53 ps
+       - 2.95 ps (fast)
+       - gm/I 7.3 /V, but ptop 357 fF and a faster rise by charge sharing
+     * - 2. PMOS devices 40/0.5 um, diode 37 um, loads 8.55 um, Rp 3.0 kohm
+       - 2.26, 2.34 ps
+       - 2.85 ps (slow, 1.32 V)
+       - gm/I 6.8 /V, ptop 102 fF; kept
+     * - 3. As 2, every line device and load 1.5 times
+       - 1.86, 1.92 ps
+       - 2.50 ps
+       - supply 2.08 mA at fast against 2 mA (``supply`` bench)
+
+  Attempt 2 is the line now. Its duty and skew hold (``duty`` bench, schematic: 49.882 to
+  49.935 %, skew 6.3 to 11.2 ps at codes 0 and 255 at every corner; ``pmos_ratio`` 12.46
+  and 1.47 ps at 0.9 and 1.1), the two filter time constants match within 6 % at every
+  corner (93 to 132 ns, AC runs of the line with static inputs), and the PMOS current is
+  0.93 to 1.09 times the NMOS current over corners and codes. Reaching 1.8 ps needs about
+  1.7 times the current and capacitance of attempt 2, which the supply limit does not
+  allow, so the row stays in ``signoff/pending``.
 
 DAC
 ---
@@ -232,8 +295,7 @@ Layout of the delay line
 The line is drawn by ``layout/delay_line.py`` from the kit's PCells (``make layout``). A
 unit cell is 23.6 by 37.8 um. One starved inverter with its half of the keeper is drawn
 once and placed twice, mirrored about the vss rail, so the p path is the top half, the n
-path the bottom half and dp and dn are mirror images. Sixteen cells and a dummy at each
-end form the row, and the bias strip lies under it with the filter capacitors below it
+path the bottom half and dp and dn are mirror images. Sixteen cells and a dummy at each end form the row, and the bias strip lies under it with the filter capacitors below it
 in two rows (nstarve, then pstarve). The line is 424.8 by 143.5 um (60,959 um2). Figures
 below come from ``signoff run signoff/delay_line.toml`` and the ``line`` bench on the
 merged extraction (capacitance only).
@@ -249,20 +311,45 @@ Kit rules met on the way
 
 Estimated wire loads removed
   LVS refuses ideal elements, so the estimated wire capacitors of the line are gone from
-  ``cells/delay_line.spice``. The extraction gives 2,450 fF of wiring in all: 15.3 to
-  15.8 fF on each cell output (the estimate was 4 fF), 634 fF on nstarve and 586 fF on
-  pstarve (200 fF estimated), about 14 fF on dp and dn.
+  ``cells/delay_line.spice``. The extraction of the first drawing gave 2,450 fF of wiring
+  in all: 15.3 to 15.8 fF on each cell output (the estimate was 4 fF), 634 fF on nstarve
+  and 586 fF on pstarve (200 fF estimated), about 14 fF on dp and dn. With the halved
+  PMOS devices the drawing gives 2,220 fF: 15.2 to 15.8 fF on each cell output, 633 fF
+  on nstarve, 405 fF on pstarve, 5.7 fF on each ptop node, 13.9 and 13.5 fF on dp and dn.
+
+Redrawn for the halved PMOS devices
+  The first run of the old script on the new sizes failed DRC (64 Via2 pads of the ptop
+  risers on no Metal2, since the narrower PMOS device's drain strap ended short of them)
+  and LVS (the 22 um PMOS filter resistor's end touched the copy drain's riser, which
+  shorted pdiode to pstarve). The PMOS starving device is now centred over the ptop
+  risers, and the riser follows the resistor's length. The area is unchanged, because the
+  NMOS rows set the cell pitch.
+
+Every other cell flipped, and back
+  The two keeper cross risers cannot both sit equally far from the ktop riser, so each
+  n-side output carries about 0.35 fF more than its p-side twin, mostly 0.81 fF more
+  coupling to ktop (summed over the line, 248.5 against 242.5 fF of wiring on the first
+  drawing). Flipping every other cell about the vss rail evened the two
+  paths' totals (245.6 against 245.1 fF) and still passed LVS, because the cell is the
+  same with its sides swapped. The extracted line then gave a skew of 17.9 to 58.7 ps
+  (``duty`` bench, every corner, codes 0, 128 and 255) against 14.4 ps at fast, code 255
+  with the cells unflipped. A stage's delay is the mean of one rising and one falling
+  side. Unflipped, the heavier side rises at every second stage and falls at the others,
+  so its extra load cancels between the two clock edges. Flipped, the heavier side rises
+  at every stage for one clock edge and falls at every stage for the other, so it adds
+  up over sixteen stages. The cells are drawn unflipped again.
 
 Range of the drawn line
   With 159 uA and 80 uA into iout (codes 0 and 255 at trim word 8), the first rising
-  edge gives a range of 4.662 ns at tt, 5.268 ns at slow and 4.293 ns at fast at 1.2 V and
-  27 C (row ``line_range``, 4.1 to 6.7 ns, the trim's coverage). On the bias block before
+  edge gives a range of 4.667 ns at tt, 5.250 ns at slow and 4.285 ns at fast at 1.2 V and
+  27 C (row ``line_range``, 4.1 to 6.7 ns, the trim's coverage; 4.662, 5.268 and 4.293 ns
+  on the first drawing). On the bias block before
   its last change the per-finger extraction cost 57 to 70 CPU seconds a corner and the
   schematic 6.3 s.
 
 Cost of the extracted netlist
-  Magic writes every finger as its own device, 2,056 devices against about 230 in the
-  schematic, which makes the line about nine times slower to simulate. The benches
+  Magic writes every finger as its own device, 1,706 devices (2,056 on the first drawing)
+  against about 230 in the schematic, which makes the line about nine times slower to simulate. The benches
   therefore simulate ``build/layout/delay_line_merged.spice`` (``make extracted``), in
   which ``layout/merge_fingers.py`` folds the parallel fingers of each device back into
   one device with ``m`` copies of a finger. Each finger's drain and source areas go to the

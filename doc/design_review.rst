@@ -3,7 +3,8 @@ Design review findings
 
 The plan was reviewed before any circuit existed, and a second reading of the plan
 added one more case (S1). The first landing of the whole macro was reviewed in turn
-(R17 to R29), and the crossed corners added C1. Each serious finding has a test or a run
+(R17 to R29), the crossed corners added C1, and our own jitter runs added P1. Each
+serious finding has a test or a run
 in the project. Where that test is not built yet it says so here, and the missing part
 stands in ``signoff/pending``.
 
@@ -34,8 +35,10 @@ stands in ``signoff/pending``.
        with the node held by a DC source, and t_r and I from a transient. Bias noise adds
        coherently as D dI/I.
      - ``tests/test_jitter.py`` (0.55 ps known answer, factor of 2, band integrals);
-       ``jitter`` bench. The node-resistance test and the seeded-noise calibration run on a
-       two-cell segment are not built yet.
+       ``tests/test_node_resistance.py`` (a 100 fF node ramped by 100 uA with a node
+       resistance of 100 kohm and then 1 Mohm: the estimate moves by 0.3 %, 250 seeded
+       edges agree with it within 5 %, and the old DC-point reading grows about 3.1
+       times); ``jitter`` bench; ``make jitter-calibration`` on the whole core (R29).
    * - R3
      - Reversals counted between consecutive edges of opposite polarity report one on
        every falling edge, and pairing with the latest input edge drops the delay by a
@@ -123,10 +126,10 @@ stands in ``signoff/pending``.
        20 to 41 fC.
      - minor
      - idump is held near the output's voltage at mid code by a dump diode.
-     - ``make review-steps``, recorded in ``doc/design_notes.rst``. On the 50 ps step it
-       counts 2, 3 and 2 reversals of up to 2.9 ps at the code changes, each followed by a
-       larger rise; on a 25 ps step the first window has none. The other windows wait for
-       the 25 ps run (``signoff/pending``).
+     - ``make review-steps-fine`` (12.5 ps step) and ``make review-steps`` (50 ps),
+       recorded in ``doc/design_notes.rst``. The dips at the code changes shrink with the
+       step (window 15 to 17: 3.8 ps at 50 ps, 0.37 ps at 25 ps, 0.015 ps at 12.5 ps), and
+       no window has a reversal beyond 0.1 ps at 12.5 ps (126 to 130 at 25 ps).
    * - R16
      - Bit skew at major transitions dips the delay.
      - minor
@@ -229,6 +232,20 @@ stands in ``signoff/pending``.
        with temperature (19.4 mV at slow, 85 C, 1.08 V). The three margins add to about
        120 mV there, so 50 mV each is out of reach without a lower bias diode voltage.
      - Row ``dac_headroom_hot_low`` (pending); ``make crossed``.
+   * - P1
+     - The transition formula leaves out the kT/C charge that the node between each
+       starving device and its open switch holds when a transition starts. At slow, 85 C,
+       code 255 that node held 186 fF, which is 0.20 ps a transition at 150 uA, and the
+       seeded-noise calibration leaves it out too, since it injects into the output nodes
+       only. With the term the landed line read 3.05 to 3.08 ps at three points against
+       3.0 ps.
+     - serious
+     - The jitter bench reads both stack nodes' capacitance at their hold bias and adds
+       kT C / I^2 a transition. The PMOS starving devices were halved (40/0.5 um), which
+       raises their overdrive and holds 102 fF on ptop.
+     - ``tests/test_jitter.py`` (known answer of the sampled charge, bad arguments);
+       ``jitter`` bench prints ``stack_ps``; rows ``jitter``, ``jitter_each_corner`` and
+       ``jitter_high_supply``.
    * - S1
      - By the plan's own formula the line alone gives about 3.1 ps at slow, 85 C, code
        255 (100 fF a node, Vov 0.25 V, 96 uA), and 3.7 ps with the biases and buffers,

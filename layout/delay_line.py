@@ -502,12 +502,9 @@ def main():
     dummy = unit_cell(half_cell(dummy=True), dummy=True)
     top = ly.create_cell("delay_line")
     cell_x = [index * PITCH for index in range(CELLS + 2)]
-    # Every other cell is flipped about the vss rail. The keeper's two cross risers cannot
-    # see the same neighbours, so the p and n paths take the heavier one in turn.
     for index, x in enumerate(cell_x):
         kind = dummy if index in (0, CELLS + 1) else unit
-        flip = pya.DTrans.M0 if index % 2 == 0 else pya.DTrans.R0
-        top.insert(pya.DCellInstArray(kind.cell_index(), pya.DTrans(flip, x, 0)))
+        top.insert(pya.DCellInstArray(kind.cell_index(), pya.DTrans(pya.DVector(x, 0))))
     length = cell_x[-1] + PITCH
 
     # clock in at the left edge, line out at the right edge, across the dummies
