@@ -28,13 +28,14 @@ from porspread import edges, jitter, macro, spice  # noqa: E402
 CELL = 8
 CELLS = 16
 TRIM_WORD = 8
-STOP_NS = 30.0
+STOP_NS = 40.0      # two whole output periods after the slowest delay (slow, 0 C, code 255)
 WHITE_HZ = 500e6      # well above the bias filters, below the devices' own poles
 STEP_V = 1e-3         # gate step for gm
 STACK_HZ = 100e6      # the stack node's admittance is read here
-# The seeded-noise calibration (make jitter-calibration) measured the line's edges 1.325
-# times above the transition formula at slow, 85 C, code 255, with 204 edges (about 5 %
-# statistical error), so the line term is scaled by this and the calibration checks it.
+# The seeded-noise calibration (make jitter-calibration) measured the line's edges 1.28
+# times above the transition formula at slow, 85 C, code 255 with 204 edges (about 5 %
+# statistical error), and 1.30 to 1.33 times on the line before its PMOS devices were
+# halved. The line term is scaled by the larger figure, and the calibration checks it.
 LINE_CALIBRATION = 1.33
 GROUPS = {"line_bias": r"\.xline\.", "dac": r"\.xdac\.", "mirror": r"\.xmirror\."}
 NOISE_ENTRY = re.compile(r"^onoise_total_(.+?) = (\S+)$", re.M)
