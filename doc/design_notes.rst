@@ -118,8 +118,16 @@ Jitter
   shift of -0.03 ps and rising and falling edges uncorrelated. The series sum reads about
   1.5 times high. Neither the current at the real crossing bias nor a ramp window from 1 %
   of the swing explains the rest, and the cause is not found, so the bench scales the
-  formula by the measured 1.33. The calibration took about 3,500 CPU seconds. The check
-  of ten times the node resistance has not been run.
+  formula by the measured 1.33. The calibration took about 3,500 CPU seconds. On the
+  line with halved PMOS devices (below) it read 2.134 ps against 1.670 ps (ratio 1.28,
+  mean shift -0.29 ps, 3,531 CPU seconds), and the bench keeps the larger factor.
+
+  The known-answer test of the node resistance (``tests/test_node_resistance.py``) ramps
+  100 fF by 100 uA through mid-rail with a node resistance of 100 kohm and of 1 Mohm. The
+  bench's estimate moves by 0.3 % (0.5454 and 0.5471 ps), 250 seeded-noise edges agree
+  with it within 5 % (0.5544 and 0.5717 ps), and ``.noise`` of the resting node, the
+  method that R2 replaced, grows from 1.59 to 5.00 ps. The test costs about 4 CPU
+  seconds.
 
   The bias term is one ``.noise`` run on an edge-time probe, D/2 (s_n v(nstarve) - s_p
   v(pstarve)), so a source that reaches both gates adds with its sign. The largest
