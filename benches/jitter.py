@@ -2,7 +2,8 @@
 
 Every transition is charged with S_I * t_r / (2 I^2). S_I and I come from the carrying
 devices at their mid-transition bias with the node held at mid-rail by a DC source, and the
-ramp time t_r from a transient of the whole core at the same code. In the line the input is
+ramp time t_r from a transient of the whole core at the same code, trimmed as the
+production trim would trim that die at 1.2 V and 27 C. In the line the input is
 held at its final level and the keeper is out of the loop, and the two sides of each stage
 are averaged. In the buffers the stage's inputs are held at the values they have in the
 transient when the node crosses mid-rail, which also covers the output stage's sense
@@ -61,12 +62,12 @@ def includes():
             f".include {spice.signoff_setting('netlist')}\n")
 
 
-def transient_deck(code, start):
+def transient_deck(word, code, start):
     saved = " ".join(f"v({node})" for node in SAVED)
     initial = "\n".join(f".ic v({node})={value:.6f}" for node, value in start.items())
     return f"""porspread core transitions
 {macro.header()}
-{macro.bit_sources('trim', TRIM_WORD, 4, '{vddd}')}
+{macro.bit_sources('trim', word, 4, '{vddd}')}
 {macro.bit_sources('code', code, 8, '{vddd}')}
 {macro.core_instance()}
 {initial}
@@ -193,12 +194,12 @@ echo run done
 """
 
 
-def bias_deck(code, weight_n, weight_p):
+def bias_deck(word, code, weight_n, weight_p):
     """Edge-time noise of the filtered gates: weight_n * v(nstarve) - weight_p * v(pstarve)."""
     clocks = "Vckp ckp 0 dc {vdd} ac 1\nVckn ckn 0 0"
     return f"""porspread bias noise
 {includes()}
-{macro.bit_sources('trim', TRIM_WORD, 4, '{vdd}')}
+{macro.bit_sources('trim', word, 4, '{vdd}')}
 {macro.bit_sources('code', code, 8, '{vdd}')}
 Vvdd vdd 0 {{vdd}}
 Iref iref 0 10u
@@ -263,15 +264,15 @@ def transition(table, node, polarity, vdd):
     return middle, 1.25 * (middle - earlier[-1])
 
 
-def line_terms(folder, code, vdd):
+def line_terms(folder, code, vdd, word=TRIM_WORD):
     """The transient and the two carrier runs of the line.
 
     Returns the transient's table, the line delay, and for each polarity the ramp time,
     the carried current, its white noise density and the carrying gate's gm/I.
     """
     # filters start at their running level, so the gates sit where the line runs them
-    start = macro.settled_start(folder, TRIM_WORD, code)
-    spice.run(transient_deck(code, start), "transitions", folder)
+    start = macro.settled_start(folder, word, code)
+    spice.run(transient_deck(word, code, start), "transitions", folder)
     table = spice.read_table(Path(folder) / "transitions.txt", ["time"] + [f"v({n})" for n in SAVED])
     ckp_rising = edges.crossings(table["time"], table["v(xcore.ckp)"], vdd / 2)[0]
     dp_rising = edges.crossings(table["time"], table["v(xcore.dp)"], vdd / 2)[0]
@@ -308,7 +309,9 @@ def main():
     code = spice.signoff_code()
     vdd = float(spice.signoff_setting("vdd"))
 
-    table, delay, terms = line_terms(folder, code, vdd)
+    # the die's own production trim at 1.2 V and 27 C, as the ramp bench finds it
+    word, _ = macro.trim_search(folder)
+    table, delay, terms = line_terms(folder, code, vdd, word)
     formula = line_formula(terms)
     kelvin = temperature(spice.signoff_setting("header"))
     sampled = {polarity: jitter.sampled_variance(term["stack"], kelvin, term["current"])
@@ -332,10 +335,11 @@ def main():
     # bias: falling transitions ride on the NMOS gate, rising ones on the PMOS gate
     weight_n = delay / 2 * terms["falling"]["sensitivity"]
     weight_p = delay / 2 * terms["rising"]["sensitivity"]
-    log = spice.run(bias_deck(code, weight_n, weight_p), "bias", folder)
+    log = spice.run(bias_deck(word, code, weight_n, weight_p), "bias", folder)
     coherent = group_rms(log)
 
     parts = {"line": line, **coherent, "buffers": math.sqrt(buffers)}
+    print(f"word = {word}")
     print(f"line_delay_ns = {delay * 1e9:.4f}")
     print(f"ramp_rise_ns = {terms['rising']['ramp'] * 1e9:.4f}")
     print(f"ramp_fall_ns = {terms['falling']['ramp'] * 1e9:.4f}")

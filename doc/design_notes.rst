@@ -207,6 +207,23 @@ Line budget, three attempts
   1.7 times the current and capacitance of attempt 2, which the supply limit does not
   allow, so the row stays in ``signoff/pending``.
 
+Jitter at the die's own trim word
+  The bench held every die at trim word 8. A die is always trimmed, though, and the trim
+  sets its range to 5.0 ns at 1.2 V and 27 C, so a die whose range at word 8 is short runs
+  at a lower current and longer delays. The bench now runs the production trim search
+  first (``macro.trim_search``, as the ramp bench does) and estimates at the word it picks.
+  On the extracted line at 85 C and code 255 that is word 4 at slow (2.46 ps, line term
+  2.01 ps), word 7 at tt (2.67 ps) and word 9 at fast (3.0045 ps, line 2.47 ps, bias
+  1.69 ps), against 2.86, 2.76 and 2.91 ps at word 8. The fast die's capacitors are the
+  smallest, so the trim lowers its current most. The search adds about four held ranges,
+  some 4 CPU minutes, to each run. The fast figure misses the project's row
+  ``jitter_each_corner`` by 0.0045 ps, which is well inside the calibration's own
+  uncertainty: with the factor measured on this line (1.28 instead of the 1.33 kept) it
+  would read 2.93 ps. The row stays in ``signoff/pending`` with that figure. A bias diode
+  of four times the area (48/2 um), which would quarter its flicker noise, moved the
+  current ratio to the starving devices so far that the trim chose word 1, and it was not
+  pursued, because the bias diode's voltage also sets the DAC's headroom.
+
 DAC
 ---
 
@@ -414,6 +431,15 @@ Codes stepped at the 50 kHz slope (``make review-steps``)
   reversals at 50 ps as the step's error at the code pins' breakpoints. The other two
   windows have not been run at 25 ps, so R15 and R16 stay in ``signoff/pending``.
 
+  The step is now a parameter of the bench (``step_ps``). On the extracted line before
+  the PMOS devices were halved, the 25 ps step left one dip of 0.37 ps in each of the first
+  two windows, at the edge still in the line when the pins first move, and none in the
+  third. That dip shrank with the step (3.8 ps at 50 ps, 0.37 ps at 25 ps, 0.015 ps at
+  12.5 ps), so we read it as the simulator's. ``make review-steps-fine`` runs the three
+  windows at 12.5 ps with start values taken at that step. On the line as it is now
+  (halved PMOS devices, extracted) it counted no reversal: the largest falls were 0.046,
+  0.0006 and 0.076 ps, at about 25 CPU minutes a window.
+
 Crossed corners (``make crossed``)
   The DAC, duty, jitter and trim benches ran at five crossings that the locked corners
   leave out: slow transistors at 0 C with fast passives, slow at 0 C and 1.32 V, slow at
@@ -434,6 +460,16 @@ Crossed corners (``make crossed``)
   The duty bench (extracted line, codes 0 and 255) met its rows at every crossing: duty
   49.882 to 49.963 % and skew 3.75 to 11.3 ps, the worst with slow passives at fast,
   1.08 V, code 255.
+
+  With the halved PMOS devices (extracted line, jitter bench at trim word 8 before it ran
+  the trim search) the jitter bench read 2.66 to 2.95 ps at the five crossings and
+  2.73 to 2.94 ps with them at 1.32 V, except fast transistors with slow passives at
+  85 C and 1.32 V, which read 3.17 ps. There the slow passives make the delay at word 8
+  the longest (13.4 ns). A die like that is trimmed to a higher current, so the figure at
+  word 8 overstates it, and the bench now runs at the trimmed word. The review
+  configuration cannot set passives apart from the locked corners' processes, so the case
+  is recorded here and not kept as a row. Duty (codes 0 and 255) read 49.860 to 49.952 %
+  and skew 4.92 to 13.69 ps at the crossings.
 
 Benches
 -------
