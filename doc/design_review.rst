@@ -252,11 +252,13 @@ stands in ``signoff/pending``.
        against 3.0 ps.
      - serious
      - The line was built with more node capacitance and current than the plan's 100 fF
-       and 96 uA (about 180 fF a node, from the block runs in ``doc/design_notes.rst``). The
-       line term is still 3.59 ps and the bias terms 4.56 ps (jitter bench, schematic, CI
-       run of commit 7c1b9d0), because the 0.55 V limit on the bias diode keeps the
-       starving overdrive low, and the bias network adds more than the plan's 1.8 ps (the
-       case proposes 1.5 ps). Still open.
+       and 96 uA (about 180 fF a node). The trim loop was removed (R18), the estimator
+       corrected (R17), the stack charge added (P1) and the PMOS starving devices halved.
+       At slow, 85 C, code 255, trimmed, the estimate is 2.46 ps with a line term of
+       2.01 ps (jitter bench, extracted line). The line term stays above the plan's
+       1.8 ps, because the 0.55 V limit on the bias diode keeps the NMOS starving
+       overdrive low and the supply limit stops more current, and fast at 85 C reads
+       3.0045 ps.
      - ``jitter`` bench at slow, 85 C, code 255: rows ``jitter``, ``jitter_line_budget``
        (line term against the plan's 1.8 ps) and ``jitter_bias_budget`` (bias terms against
        1.8 ps), each in ``signoff/pending`` with its figure; ``supply`` bench (rows
