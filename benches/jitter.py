@@ -2,7 +2,8 @@
 
 Every transition is charged with S_I * t_r / (2 I^2). S_I and I come from the carrying
 devices at their mid-transition bias with the node held at mid-rail by a DC source, and the
-ramp time t_r from a transient of the whole core at the same code. In the line the input is
+ramp time t_r from a transient of the whole core at the same code, trimmed as the
+production trim would trim that die at 1.2 V and 27 C. In the line the input is
 held at its final level and the keeper is out of the loop, and the two sides of each stage
 are averaged. In the buffers the stage's inputs are held at the values they have in the
 transient when the node crosses mid-rail, which also covers the output stage's sense
@@ -10,7 +11,8 @@ inverters on the slow line edges. The bias term is the noise of the two filtered
 gates weighted by the starving devices' gm/I and by the half of the delay that each gate
 governs, summed as one output, so noise that reaches both gates adds with its sign.
 The line term is scaled by the ratio that a seeded-noise transient measured against the
-formula (see LINE_CALIBRATION).
+formula (see LINE_CALIBRATION), and the kT/C charge that the node between each carrying
+starving device and its switch holds when the transition starts is added to it.
 """
 
 import math
@@ -27,12 +29,14 @@ from porspread import edges, jitter, macro, spice  # noqa: E402
 CELL = 8
 CELLS = 16
 TRIM_WORD = 8
-STOP_NS = 30.0
+STOP_NS = 40.0      # two whole output periods after the slowest delay (slow, 0 C, code 255)
 WHITE_HZ = 500e6      # well above the bias filters, below the devices' own poles
 STEP_V = 1e-3         # gate step for gm
-# The seeded-noise calibration (make jitter-calibration) measured the line's edges 1.325
-# times above the transition formula at slow, 85 C, code 255, with 204 edges (about 5 %
-# statistical error), so the line term is scaled by this and the calibration checks it.
+STACK_HZ = 100e6      # the stack node's admittance is read here
+# The seeded-noise calibration (make jitter-calibration) measured the line's edges 1.28
+# times above the transition formula at slow, 85 C, code 255 with 204 edges (about 5 %
+# statistical error), and 1.30 to 1.33 times on the line before its PMOS devices were
+# halved. The line term is scaled by the larger figure, and the calibration checks it.
 LINE_CALIBRATION = 1.33
 GROUPS = {"line_bias": r"\.xline\.", "dac": r"\.xdac\.", "mirror": r"\.xmirror\."}
 NOISE_ENTRY = re.compile(r"^onoise_total_(.+?) = (\S+)$", re.M)
@@ -58,13 +62,15 @@ def includes():
             f".include {spice.signoff_setting('netlist')}\n")
 
 
-def transient_deck(code):
+def transient_deck(word, code, start):
     saved = " ".join(f"v({node})" for node in SAVED)
+    initial = "\n".join(f".ic v({node})={value:.6f}" for node, value in start.items())
     return f"""porspread core transitions
 {macro.header()}
-{macro.bit_sources('trim', TRIM_WORD, 4, '{vddd}')}
+{macro.bit_sources('trim', word, 4, '{vddd}')}
 {macro.bit_sources('code', code, 8, '{vddd}')}
 {macro.core_instance()}
+{initial}
 .options method=gear reltol=1e-4
 .save {saved}
 .tran 20p {STOP_NS}n 0 20p
@@ -120,6 +126,43 @@ echo run done
 """
 
 
+def stack_deck(vdd, gate_n, gate_p, polarity):
+    """The inverter just before its transition, with a test current into the stack node.
+
+    The starving device holds the node between it and the open switch at a rail, and the
+    charge the node then holds, with its kT/C noise, is passed to the output when the
+    switch closes. The node's capacitance is read from its admittance.
+    """
+    node, level, held = ("ptop", "{vdd}", "0") if polarity == "rising" else ("nbottom", "0", "{vdd}")
+    return f"""porspread stack node capacitance
+.include {spice.signoff_setting('header')}
+.include {macro.ROOT / 'cells' / 'delay_line.spice'}
+Vvdd vdd 0 {{vdd}}
+Vgate_n gate_n 0 {gate_n}
+Vgate_p gate_p 0 {gate_p}
+Vin in 0 {level}
+xinverter in out gate_n gate_p vdd 0 delay_line_inverter
+Vhold out 0 {held}
+Itest 0 xinverter.{node} dc 0 ac 1
+.control
+set num_threads=1
+ac lin 1 {STACK_HZ} {STACK_HZ}
+let capacitance = imag(1 / v(xinverter.{node})) / (2 * pi * {STACK_HZ})
+print capacitance
+echo run done
+.endc
+.end
+"""
+
+
+def temperature(header):
+    """Kelvin of the corner's .temp line."""
+    found = re.findall(r"^\.temp\s+(\S+)", Path(header).read_text(), re.M)
+    if len(found) != 1:
+        raise spice.SimulationError(f"expected one .temp line in {header}, found {len(found)}")
+    return float(found[0]) + 273.15
+
+
 def buffer_deck(vdd, block, node, pins):
     """One buffer node held at mid-rail, with its block's inputs where the transient had them."""
     if block == "input_buffer":
@@ -151,12 +194,12 @@ echo run done
 """
 
 
-def bias_deck(code, weight_n, weight_p):
+def bias_deck(word, code, weight_n, weight_p):
     """Edge-time noise of the filtered gates: weight_n * v(nstarve) - weight_p * v(pstarve)."""
     clocks = "Vckp ckp 0 dc {vdd} ac 1\nVckn ckn 0 0"
     return f"""porspread bias noise
 {includes()}
-{macro.bit_sources('trim', TRIM_WORD, 4, '{vdd}')}
+{macro.bit_sources('trim', word, 4, '{vdd}')}
 {macro.bit_sources('code', code, 8, '{vdd}')}
 Vvdd vdd 0 {{vdd}}
 Iref iref 0 10u
@@ -221,13 +264,15 @@ def transition(table, node, polarity, vdd):
     return middle, 1.25 * (middle - earlier[-1])
 
 
-def line_terms(folder, code, vdd):
+def line_terms(folder, code, vdd, word=TRIM_WORD):
     """The transient and the two carrier runs of the line.
 
     Returns the transient's table, the line delay, and for each polarity the ramp time,
     the carried current, its white noise density and the carrying gate's gm/I.
     """
-    spice.run(transient_deck(code), "transitions", folder)
+    # filters start at their running level, so the gates sit where the line runs them
+    start = macro.settled_start(folder, word, code)
+    spice.run(transient_deck(word, code, start), "transitions", folder)
     table = spice.read_table(Path(folder) / "transitions.txt", ["time"] + [f"v({n})" for n in SAVED])
     ckp_rising = edges.crossings(table["time"], table["v(xcore.ckp)"], vdd / 2)[0]
     dp_rising = edges.crossings(table["time"], table["v(xcore.dp)"], vdd / 2)[0]
@@ -246,6 +291,8 @@ def line_terms(folder, code, vdd):
             "white": spice.measured(log, "onoise_spectrum") ** 2,
             "sensitivity": (spice.measured(log, "stepped") - current) / STEP_V / current,
         }
+        log = spice.run(stack_deck(vdd, gate_n, gate_p, polarity), f"stack_{polarity}", folder)
+        terms[polarity]["stack"] = spice.measured(log, "capacitance")
     return table, delay, terms
 
 
@@ -262,9 +309,15 @@ def main():
     code = spice.signoff_code()
     vdd = float(spice.signoff_setting("vdd"))
 
-    table, delay, terms = line_terms(folder, code, vdd)
+    # the die's own production trim at 1.2 V and 27 C, as the ramp bench finds it
+    word, _ = macro.trim_search(folder)
+    table, delay, terms = line_terms(folder, code, vdd, word)
     formula = line_formula(terms)
-    line = LINE_CALIBRATION * formula
+    kelvin = temperature(spice.signoff_setting("header"))
+    sampled = {polarity: jitter.sampled_variance(term["stack"], kelvin, term["current"])
+               for polarity, term in terms.items()}
+    stack = math.sqrt(jitter.line_variance(CELLS, sampled["rising"], sampled["falling"]))
+    line = math.hypot(LINE_CALIBRATION * formula, stack)
 
     # buffers: the larger polarity of each node, nodes in series
     buffers = 0.0
@@ -282,16 +335,20 @@ def main():
     # bias: falling transitions ride on the NMOS gate, rising ones on the PMOS gate
     weight_n = delay / 2 * terms["falling"]["sensitivity"]
     weight_p = delay / 2 * terms["rising"]["sensitivity"]
-    log = spice.run(bias_deck(code, weight_n, weight_p), "bias", folder)
+    log = spice.run(bias_deck(word, code, weight_n, weight_p), "bias", folder)
     coherent = group_rms(log)
 
     parts = {"line": line, **coherent, "buffers": math.sqrt(buffers)}
+    print(f"word = {word}")
     print(f"line_delay_ns = {delay * 1e9:.4f}")
     print(f"ramp_rise_ns = {terms['rising']['ramp'] * 1e9:.4f}")
     print(f"ramp_fall_ns = {terms['falling']['ramp'] * 1e9:.4f}")
     print(f"gm_over_i_n = {terms['falling']['sensitivity']:.4f}")
     print(f"gm_over_i_p = {terms['rising']['sensitivity']:.4f}")
+    print(f"stack_pf_p = {terms['rising']['stack'] * 1e12:.4f}")
+    print(f"stack_pf_n = {terms['falling']['stack'] * 1e12:.4f}")
     print(f"line_formula_ps = {formula * 1e12:.4f}")
+    print(f"stack_ps = {stack * 1e12:.4f}")
     for name, value in parts.items():
         print(f"{name}_ps = {value * 1e12:.4f}")
     print(f"bias_ps = {jitter.total(coherent) * 1e12:.4f}")

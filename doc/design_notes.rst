@@ -118,8 +118,16 @@ Jitter
   shift of -0.03 ps and rising and falling edges uncorrelated. The series sum reads about
   1.5 times high. Neither the current at the real crossing bias nor a ramp window from 1 %
   of the swing explains the rest, and the cause is not found, so the bench scales the
-  formula by the measured 1.33. The calibration took about 3,500 CPU seconds. The check
-  of ten times the node resistance has not been run.
+  formula by the measured 1.33. The calibration took about 3,500 CPU seconds. On the
+  line with halved PMOS devices (below) it read 2.134 ps against 1.670 ps (ratio 1.28,
+  mean shift -0.29 ps, 3,531 CPU seconds), and the bench keeps the larger factor.
+
+  The known-answer test of the node resistance (``tests/test_node_resistance.py``) ramps
+  100 fF by 100 uA through mid-rail with a node resistance of 100 kohm and of 1 Mohm. The
+  bench's estimate moves by 0.3 % (0.5454 and 0.5471 ps), 250 seeded-noise edges agree
+  with it within 5 % (0.5544 and 0.5717 ps), and ``.noise`` of the resting node, the
+  method that R2 replaced, grows from 1.59 to 5.00 ps. The test costs about 4 CPU
+  seconds.
 
   The bias term is one ``.noise`` run on an edge-time probe, D/2 (s_n v(nstarve) - s_p
   v(pstarve)), so a source that reaches both gates adds with its sign. The largest
@@ -131,10 +139,90 @@ Jitter
   buffer node at mid-rail with its inputs where the transient had them at the crossing,
   and the output stage's sense node dominates it.
 
-  At code 255 (jitter bench, schematic) the estimate is 2.865 ps at slow, 85 C (line
+  At code 255 (jitter bench, schematic) the estimate was then 2.865 ps at slow, 85 C (line
   2.386 ps, line bias 1.281 ps, DAC 0.755 ps, mirror 0.351 ps, buffers 0.421 ps), 2.954 ps
-  at slow, 0 C, 2.761 ps at tt and 2.891 ps at fast. The line term stays above its 1.8 ps
+  at slow, 0 C, 2.761 ps at tt and 2.891 ps at fast. The line term stayed above its 1.8 ps
   budget, which needs a change to the line cells themselves.
+
+Jitter transient started at the resting bias
+  The bench's 30 ns transient started from the operating point, so the starving gates
+  still carried the start-up kick while the ramp times were read. It now starts from the
+  settled filter values of the other held benches (``macro.settled_start``). At slow,
+  85 C, code 255 (schematic) the line delay moved from 11.97 to 11.49 ns and the estimate
+  from 2.97 to 2.93 ps.
+
+Charge held on the stack nodes
+  The transition formula counts the noise that the carrying devices pass during the ramp.
+  Before a transition, though, the starving device holds the node between itself and its
+  open switch (ptop or nbottom) at the rail through its channel, so that node carries a
+  kT/C charge, and the charge goes to the output when the switch closes. On the line as it
+  stood each of these nodes held about 186 fF at slow, 85 C (admittance of one inverter at
+  its hold bias at 100 MHz), half of it the starving device's channel, which is 0.20 ps
+  a transition at 150 uA against about 0.65 ps from the formula. The seeded-noise
+  calibration injects noise into the 32 output nodes only, so it leaves this term out as
+  well. The bench now reads both stack nodes' capacitance and adds
+  16 (kT C_p / I_p^2 + kT C_n / I_n^2) / 4 to the line's variance (``stack_ps``). With it
+  the line as it stood read 2.98 ps at slow, 85 C, 3.05 ps at fast, 85 C, 3.07 ps at
+  slow, 0 C and 3.08 ps at slow, 85 C, 1.32 V (code 255, schematic), all but the first
+  over the 3.0 ps limit.
+
+Line budget, three attempts
+  The line's own term has a budget of 1.8 ps (row ``jitter_line_budget``). The NMOS
+  starving overdrive cannot rise, because the bias diode's voltage is the DAC's output
+  and the DAC has no headroom left for it. Each attempt below kept the line's range at
+  word 8 equal to the old line's (4.47 ns at tt, ``line`` bench, schematic) by retuning
+  the load capacitors, because a smaller range would be trimmed to a lower current and
+  longer delays. Figures are from the jitter bench at code 255 on the schematic, with the
+  stack term.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Line
+       - Line term, slow and fast at 85 C
+       - Largest jitter row
+       - Remark
+     * - PMOS starving devices 80/0.5 um (as landed)
+       - 2.50, 2.58 ps
+       - 3.08 ps (slow, 1.32 V)
+       - ptop 186 fF, PMOS gm/I 9.6 /V
+     * - 1. PMOS devices 80/1 um, loads 9.05 um, Rp 1.8 kohm
+       - 2.42, 2.53 ps
+       - 2.95 ps (fast)
+       - gm/I 7.3 /V, but ptop 357 fF and a faster rise by charge sharing
+     * - 2. PMOS devices 40/0.5 um, diode 37 um, loads 8.55 um, Rp 3.0 kohm
+       - 2.26, 2.34 ps
+       - 2.85 ps (slow, 1.32 V)
+       - gm/I 6.8 /V, ptop 102 fF; kept
+     * - 3. As 2, every line device and load 1.5 times
+       - 1.86, 1.92 ps
+       - 2.50 ps
+       - supply 2.08 mA at fast against 2 mA (``supply`` bench)
+
+  Attempt 2 is the line now. Its duty and skew hold (``duty`` bench, schematic: 49.882 to
+  49.935 %, skew 6.3 to 11.2 ps at codes 0 and 255 at every corner; ``pmos_ratio`` 12.46
+  and 1.47 ps at 0.9 and 1.1), the two filter time constants match within 6 % at every
+  corner (93 to 132 ns, AC runs of the line with static inputs), and the PMOS current is
+  0.93 to 1.09 times the NMOS current over corners and codes. Reaching 1.8 ps needs about
+  1.7 times the current and capacitance of attempt 2, which the supply limit does not
+  allow, so the row stays in ``signoff/pending``.
+
+Jitter at the die's own trim word
+  The bench held every die at trim word 8. A die is always trimmed, though, and the trim
+  sets its range to 5.0 ns at 1.2 V and 27 C, so a die whose range at word 8 is short runs
+  at a lower current and longer delays. The bench now runs the production trim search
+  first (``macro.trim_search``, as the ramp bench does) and estimates at the word it picks.
+  On the extracted line at 85 C and code 255 that is word 4 at slow (2.46 ps, line term
+  2.01 ps), word 7 at tt (2.67 ps) and word 9 at fast (3.0045 ps, line 2.47 ps, bias
+  1.69 ps), against 2.86, 2.76 and 2.91 ps at word 8. The fast die's capacitors are the
+  smallest, so the trim lowers its current most. The search adds about four held ranges,
+  some 4 CPU minutes, to each run. The fast figure misses the project's row
+  ``jitter_each_corner`` by 0.0045 ps, which is well inside the calibration's own
+  uncertainty: with the factor measured on this line (1.28 instead of the 1.33 kept) it
+  would read 2.93 ps. The row stays in ``signoff/pending`` with that figure. A bias diode
+  of four times the area (48/2 um), which would quarter its flicker noise, moved the
+  current ratio to the starving devices so far that the trim chose word 1, and it was not
+  pursued, because the bias diode's voltage also sets the DAC's headroom.
 
 DAC
 ---
@@ -232,8 +320,7 @@ Layout of the delay line
 The line is drawn by ``layout/delay_line.py`` from the kit's PCells (``make layout``). A
 unit cell is 23.6 by 37.8 um. One starved inverter with its half of the keeper is drawn
 once and placed twice, mirrored about the vss rail, so the p path is the top half, the n
-path the bottom half and dp and dn are mirror images. Sixteen cells and a dummy at each
-end form the row, and the bias strip lies under it with the filter capacitors below it
+path the bottom half and dp and dn are mirror images. Sixteen cells and a dummy at each end form the row, and the bias strip lies under it with the filter capacitors below it
 in two rows (nstarve, then pstarve). The line is 424.8 by 143.5 um (60,959 um2). Figures
 below come from ``signoff run signoff/delay_line.toml`` and the ``line`` bench on the
 merged extraction (capacitance only).
@@ -249,20 +336,45 @@ Kit rules met on the way
 
 Estimated wire loads removed
   LVS refuses ideal elements, so the estimated wire capacitors of the line are gone from
-  ``cells/delay_line.spice``. The extraction gives 2,450 fF of wiring in all: 15.3 to
-  15.8 fF on each cell output (the estimate was 4 fF), 634 fF on nstarve and 586 fF on
-  pstarve (200 fF estimated), about 14 fF on dp and dn.
+  ``cells/delay_line.spice``. The extraction of the first drawing gave 2,450 fF of wiring
+  in all: 15.3 to 15.8 fF on each cell output (the estimate was 4 fF), 634 fF on nstarve
+  and 586 fF on pstarve (200 fF estimated), about 14 fF on dp and dn. With the halved
+  PMOS devices the drawing gives 2,220 fF: 15.2 to 15.8 fF on each cell output, 633 fF
+  on nstarve, 405 fF on pstarve, 5.7 fF on each ptop node, 13.9 and 13.5 fF on dp and dn.
+
+Redrawn for the halved PMOS devices
+  The first run of the old script on the new sizes failed DRC (64 Via2 pads of the ptop
+  risers on no Metal2, since the narrower PMOS device's drain strap ended short of them)
+  and LVS (the 22 um PMOS filter resistor's end touched the copy drain's riser, which
+  shorted pdiode to pstarve). The PMOS starving device is now centred over the ptop
+  risers, and the riser follows the resistor's length. The area is unchanged, because the
+  NMOS rows set the cell pitch.
+
+Every other cell flipped, and back
+  The two keeper cross risers cannot both sit equally far from the ktop riser, so each
+  n-side output carries about 0.35 fF more than its p-side twin, mostly 0.81 fF more
+  coupling to ktop (summed over the line, 248.5 against 242.5 fF of wiring on the first
+  drawing). Flipping every other cell about the vss rail evened the two
+  paths' totals (245.6 against 245.1 fF) and still passed LVS, because the cell is the
+  same with its sides swapped. The extracted line then gave a skew of 17.9 to 58.7 ps
+  (``duty`` bench, every corner, codes 0, 128 and 255) against 14.4 ps at fast, code 255
+  with the cells unflipped. A stage's delay is the mean of one rising and one falling
+  side. Unflipped, the heavier side rises at every second stage and falls at the others,
+  so its extra load cancels between the two clock edges. Flipped, the heavier side rises
+  at every stage for one clock edge and falls at every stage for the other, so it adds
+  up over sixteen stages. The cells are drawn unflipped again.
 
 Range of the drawn line
   With 159 uA and 80 uA into iout (codes 0 and 255 at trim word 8), the first rising
-  edge gives a range of 4.662 ns at tt, 5.268 ns at slow and 4.293 ns at fast at 1.2 V and
-  27 C (row ``line_range``, 4.1 to 6.7 ns, the trim's coverage). On the bias block before
+  edge gives a range of 4.667 ns at tt, 5.250 ns at slow and 4.285 ns at fast at 1.2 V and
+  27 C (row ``line_range``, 4.1 to 6.7 ns, the trim's coverage; 4.662, 5.268 and 4.293 ns
+  on the first drawing). On the bias block before
   its last change the per-finger extraction cost 57 to 70 CPU seconds a corner and the
   schematic 6.3 s.
 
 Cost of the extracted netlist
-  Magic writes every finger as its own device, 2,056 devices against about 230 in the
-  schematic, which makes the line about nine times slower to simulate. The benches
+  Magic writes every finger as its own device, 1,706 devices (2,056 on the first drawing)
+  against about 230 in the schematic, which makes the line about nine times slower to simulate. The benches
   therefore simulate ``build/layout/delay_line_merged.spice`` (``make extracted``), in
   which ``layout/merge_fingers.py`` folds the parallel fingers of each device back into
   one device with ``m`` copies of a finger. Each finger's drain and source areas go to the
@@ -319,6 +431,15 @@ Codes stepped at the 50 kHz slope (``make review-steps``)
   reversals at 50 ps as the step's error at the code pins' breakpoints. The other two
   windows have not been run at 25 ps, so R15 and R16 stay in ``signoff/pending``.
 
+  The step is now a parameter of the bench (``step_ps``). On the extracted line before
+  the PMOS devices were halved, the 25 ps step left one dip of 0.37 ps in each of the first
+  two windows, at the edge still in the line when the pins first move, and none in the
+  third. That dip shrank with the step (3.8 ps at 50 ps, 0.37 ps at 25 ps, 0.015 ps at
+  12.5 ps), so we read it as the simulator's. ``make review-steps-fine`` runs the three
+  windows at 12.5 ps with start values taken at that step. On the line as it is now
+  (halved PMOS devices, extracted) it counted no reversal: the largest falls were 0.046,
+  0.0006 and 0.076 ps, at about 25 CPU minutes a window.
+
 Crossed corners (``make crossed``)
   The DAC, duty, jitter and trim benches ran at five crossings that the locked corners
   leave out: slow transistors at 0 C with fast passives, slow at 0 C and 1.32 V, slow at
@@ -339,6 +460,16 @@ Crossed corners (``make crossed``)
   The duty bench (extracted line, codes 0 and 255) met its rows at every crossing: duty
   49.882 to 49.963 % and skew 3.75 to 11.3 ps, the worst with slow passives at fast,
   1.08 V, code 255.
+
+  With the halved PMOS devices (extracted line, jitter bench at trim word 8 before it ran
+  the trim search) the jitter bench read 2.66 to 2.95 ps at the five crossings and
+  2.73 to 2.94 ps with them at 1.32 V, except fast transistors with slow passives at
+  85 C and 1.32 V, which read 3.17 ps. There the slow passives make the delay at word 8
+  the longest (13.4 ns). A die like that is trimmed to a higher current, so the figure at
+  word 8 overstates it, and the bench now runs at the trimmed word. The review
+  configuration cannot set passives apart from the locked corners' processes, so the case
+  is recorded here and not kept as a row. Duty (codes 0 and 255) read 49.860 to 49.952 %
+  and skew 4.92 to 13.69 ps at the crossings.
 
 Benches
 -------
