@@ -643,3 +643,44 @@ The ramp bench on the extracted line
   of 5.57 ps at slow, each a single edge at one of the first code steps. The swing is
   4.9579 ns at tt against the trim range of 4.9964 ns at word 7 (0.771 %), 4.9359 ns at
   slow and 5.857 ns at fast.
+
+The ramp bench without truncation-error control
+  The tt held stretch of that run followed a pattern of two to six cycles from about the
+  22nd cycle on (rising edges within 0.2 ps, falling within 1 ps). The cycles took 216 or
+  219 to 224 time points, because the error control cut the step differently near the
+  buffers' edges from cycle to cycle, so the phase of the 50 ps grid wandered. Six
+  attempts followed, at tt on the extracted line before its PMOS devices were halved,
+  unless said otherwise.
+
+  1. Error control off (``trtol`` 1e9, also for the XSPICE devices). Every held cycle then
+     takes exactly 212 points and the stretch repeats within 0.0022, 0.0058 and 0.0142 ps
+     at tt, slow and fast, but 2, 4 and 2 single-edge dips of about 3 ps remain at the
+     first code changes.
+  2. A code change's breakpoint moved the grid for the rest of its half cycle. With the
+     generator's delay set so that every code change falls on a whole number of steps,
+     the reversals were 1, 3 and 3. With a marker as well (a logic buffer and a bridge on
+     an isolated node that toggle at the code-change time in every cycle, so held cycles
+     and cycles with a code change take the same time points) fast and slow had none.
+  3. Range against step (ten held cycles from the same start values): about 4,997 ps at
+     12.5 ps, 4,990 to 4,995 ps at 25 ps, 4,957 ps at 50 ps, about 5,000 ps at 100 ps and
+     4,996 ps on the adaptive step. The 50 ps step reads 0.8 % low, which was most of the
+     0.771 % miss of ``ramp_against_trim``.
+  4. The whole bench at 50 ps and reltol 1e-3 met every row, but the slow stretch repeated
+     within 0.0271 ps while the DAC's slow nodes still settled by microvolts.
+  5. At 100 ps and reltol 1e-3 fast jumped once at cycle 84 (repeat 0.0216 ps), which we
+     read as a change in a Newton iteration count.
+  6. At 100 ps and reltol 1e-4 the stretch repeats within 0.0001 to 0.0003 ps at 3.6 s a
+     cycle. This is the bench now.
+
+  The swing is now compared with D(255) - D(0) on the bench's own step at tt, from a
+  second generator deck held at code 255 from reset and settled as long as the code-0
+  stretch. The production trim's range is printed beside it (``trim_search_range_ns``).
+  The top is read after 1.1 us of hold instead of 1.5 us, which reads 1.3 ps short at tt.
+  On that line (extracted) the bench gave at tt, slow and fast: swing 4.9968, 4.9522 and 5.8994 ns, no reversal,
+  repeat 0.0003, 0.0003 and 0.0001 ps, and at tt a trim error of 0.051 % against a range
+  of 4.9993 ns on the same step, at 27.1, 23.2 and 21.7 CPU minutes. The fast swing
+  leaves 1.7 % to the 6.0 ns of ``spread_corners``. The method needs the clock's corners,
+  reset and ramp edges on whole steps, and ``moved_grid_cycles`` counts the cycles of the
+  rising half whose time points differ from a held cycle's. The code-255 stretch still
+  drifts by about 0.09 ps a cycle (``top_held_repeat_ps`` 0.72 ps), about 0.05 % of the
+  comparison.
