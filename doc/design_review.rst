@@ -141,7 +141,8 @@ stands in ``signoff/pending``.
      - serious
      - The line's variance is 16 (sigma_r^2 + sigma_f^2) / 4. A seeded-noise calibration
        on the whole core with 204 output edges read 1.30 to 1.33 times that formula (and
-       0.7 times the series sum), so the bench scales the formula by 1.33.
+       0.7 times the series sum), and 1.28 times on the line with halved PMOS devices, so
+       the bench scales the formula by 1.33.
      - ``tests/test_jitter.py`` (two equal sides of sigma give sigma/sqrt(2), a factor of
        2 and swapped arguments are caught); ``make jitter-calibration``; row
        ``jitter_line_budget``.
@@ -159,10 +160,13 @@ stands in ``signoff/pending``.
      - Single edge times on the adaptive step move by up to 14 ps between runs, so the
        0.1 ps reversal tolerance and the 0.03 ps repeat cannot be judged.
      - serious
-     - The ramp deck runs on a fixed 50 ps largest step from start values at the same
-       step. A grid over part of the run repeated worse (table in
-       ``doc/design_notes.rst``).
-     - Rows ``ramp_repeat`` and ``delay_monotonic``.
+     - After the trim search the ramp decks run on a fixed 100 ps step at reltol 1e-4
+       with truncation-error control off, the code changes fall on the grid, and a marker
+       gives every cycle the same breakpoints, so held cycles and cycles with a code
+       change take the same time points. A grid over part of the run and the 50 ps step
+       with error control on were tried first (``doc/design_notes.rst``).
+     - Rows ``ramp_repeat`` and ``delay_monotonic``; the bench prints
+       ``moved_grid_cycles``.
    * - R20
      - CI took 63 minutes against the aim of 30, with the ramp and supply benches the
        longest.
@@ -185,8 +189,8 @@ stands in ``signoff/pending``.
    * - R23
      - A 20 ps grid over the whole ramp deck would take 82 to 98 minutes a corner.
      - serious
-     - Rising half at 500 kHz (100 cycles) on a 50 ps step, the longest that holds the
-       repeat at tt, about 30 CPU minutes a corner on the schematic.
+     - Rising half at 500 kHz (100 cycles) on the fixed 100 ps step, 22 to 27 CPU
+       minutes a corner on the extracted line.
      - The ramp bench's CPU minutes in the table of ``doc/design_notes.rst``.
    * - R24
      - Duty on the fixed step over 39 runs would cost about 100 CPU minutes.
