@@ -636,6 +636,50 @@ CI time
   be59874, with nothing else on the machine, took 2,669 s (44 minutes) and repeated every
   figure of the first.
 
+  The CI run of commit e469f25 (clean clone, ``.ci/run`` with an empty HOME, 8 cores,
+  nothing else running) took 2,240 s, 37 minutes, with the ramp bench on its 100 ps
+  step, the jitter bench running the trim search, and the line with halved PMOS devices.
+  The ramp bench printed 23.8 to 29.7 CPU minutes itself.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Bench
+       - Runs
+       - Minutes in all
+       - Longest run
+     * - ramp
+       - 3
+       - 78.8
+       - 29.8
+     * - trim
+       - 15
+       - 70.0
+       - 6.1
+     * - dac
+       - 34
+       - 43.8
+       - 1.6
+     * - duty
+       - 19
+       - 40.8
+       - 2.6
+     * - jitter
+       - 5
+       - 30.1
+       - 6.8
+     * - supply
+       - 3
+       - 7.6
+       - 2.8
+     * - pmos_ratio
+       - 2
+       - 4.0
+       - 2.0
+
+  The planted DAC fault reran ``dac_headroom`` in 59 s, and the line's own configuration
+  took under a minute.
+
 The ramp bench on the extracted line
   In that CI run (extracted line, 90 settling cycles) the held stretch repeats within
   0.0220 ps at slow and 0.0036 ps at fast, but within 0.4388 ps at tt, which we have not

@@ -173,8 +173,8 @@ stands in ``signoff/pending``.
      - serious
      - Supply is a 30-cycle run at 500 kHz with the 50 kHz run as ``make supply-long``;
        the ramp's rising half runs at 500 kHz.
-     - The timed CI run (49 minutes, commit 50e515d) and the table of CPU minutes in
-       ``doc/design_notes.rst``.
+     - The timed CI runs (49 minutes on commit 50e515d, 37 minutes on commit e469f25)
+       and the tables of CPU minutes in ``doc/design_notes.rst``.
    * - R21
      - A held deck that reads edges in its first microsecond without settled filter start
        values reads a delay up to 170 ps short.
