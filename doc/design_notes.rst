@@ -222,7 +222,10 @@ Jitter at the die's own trim word
   would read 2.93 ps. The row stays in ``signoff/pending`` with that figure. A bias diode
   of four times the area (48/2 um), which would quarter its flicker noise, moved the
   current ratio to the starving devices so far that the trim chose word 1, and it was not
-  pursued, because the bias diode's voltage also sets the DAC's headroom.
+  pursued, because the bias diode's voltage also sets the DAC's headroom. The attempts on
+  this row are those of the table above (its largest row at word 8 went from 3.08 ps to
+  2.95 and 2.85 ps, and to 2.50 ps at a supply current over the limit) and this one. The
+  CI run of commit e469f25 gave the same figures at every corner.
 
 DAC
 ---
