@@ -1,21 +1,15 @@
-import importlib.util
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+from bench_loader import load_bench
+
 ROOT = Path(__file__).resolve().parents[1]
 
 
-def load_duty():
-    spec = importlib.util.spec_from_file_location("duty_bench", ROOT / "benches" / "duty.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
 def test_scaled_netlist_changes_only_the_copy_device(tmp_path, monkeypatch):
-    duty = load_duty()
+    duty = load_bench("duty")
     monkeypatch.setenv("SIGNOFF_NETLIST", str(ROOT / "cells" / "delay_line.spice"))
     original = (ROOT / "cells" / "delay_line.spice").read_text().splitlines()
     scaled = duty.scaled_netlist(tmp_path, 0.9).read_text().splitlines()
@@ -27,7 +21,7 @@ def test_scaled_netlist_changes_only_the_copy_device(tmp_path, monkeypatch):
 
 
 def test_scaled_netlist_finds_the_copy_in_the_merged_extraction(tmp_path, monkeypatch):
-    duty = load_duty()
+    duty = load_bench("duty")
     netlist = tmp_path / "cells.spice"
     netlist.write_text("X79 iout iout vss vss sg13_lv_nmos w=2u l=1u m=12\n"
                        "X80 vss iout xbias_pdiode vss sg13_lv_nmos w=2u l=1u pre_layout=0 m=24\n")
@@ -38,7 +32,7 @@ def test_scaled_netlist_finds_the_copy_in_the_merged_extraction(tmp_path, monkey
 
 
 def test_scaled_netlist_needs_exactly_one_copy_device(tmp_path, monkeypatch):
-    duty = load_duty()
+    duty = load_bench("duty")
     netlist = tmp_path / "cells.spice"
     netlist.write_text("XMbias iout iout vss vss sg13_lv_nmos w=24u l=1u ng=12\n")
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
@@ -47,6 +41,6 @@ def test_scaled_netlist_needs_exactly_one_copy_device(tmp_path, monkeypatch):
 
 
 def test_falls_between_first_and_last_rise():
-    duty = load_duty()
+    duty = load_bench("duty")
     falls = duty.within(np.array([1.0, 5.0, 15.0, 25.0]), np.array([2.0, 12.0, 22.0]))
     assert list(falls) == [5.0, 15.0]

@@ -1,10 +1,10 @@
-import importlib.util
 import math
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+from bench_loader import load_bench
 from porspread import jitter
 
 CASES = Path(__file__).parent / "cases" / "noise_summary"
@@ -104,14 +104,6 @@ def test_factor_of_two_in_line_variance_is_seen():
 def test_swapped_or_garbled_line_arguments_fail(arguments):
     with pytest.raises(ValueError):
         jitter.line_variance(*arguments)
-
-
-def load_bench(name):
-    path = Path(__file__).resolve().parents[1] / "benches" / f"{name}.py"
-    spec = importlib.util.spec_from_file_location(f"{name}_bench", path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 def test_noise_groups_add_sources_not_device_totals():

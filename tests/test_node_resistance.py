@@ -1,15 +1,14 @@
 """Known answer for the transition formula: the node's own resistance must not enter it."""
 
-import importlib.util
 import math
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+from bench_loader import load_bench
 from porspread import edges, jitter, spice
 
-ROOT = Path(__file__).resolve().parents[1]
 
 VDD = 1.2
 CURRENT = 100e-6
@@ -25,13 +24,6 @@ EDGES = 250
 SKIPPED = 2
 SCALE = 10.0
 SEED = 7
-
-
-def load_bench():
-    spec = importlib.util.spec_from_file_location("jitter_bench", ROOT / "benches" / "jitter.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 def circuit(resistance, current):
@@ -116,7 +108,7 @@ def middle_crossings(folder):
 
 def measure(resistance, folder):
     """The bench's estimate, the seeded-noise rms and the resting node's reading, in seconds."""
-    bench = load_bench()
+    bench = load_bench("jitter")
     folder = Path(folder)
     for name in ("held", "resting", "twin", "noisy"):
         (folder / name).mkdir(parents=True, exist_ok=True)
