@@ -78,20 +78,29 @@ def moved_cycles(times, reference, first, last):
     return sum(cycle_points(times, cycle) != expected for cycle in range(first, last + 1))
 
 
+def generator_run(folder, name, word, hold_code, stop_ns, ramp_edges_ns, vdd):
+    """One generator deck on the fixed step from refined start values.
+
+    Returns the table of the code pins and the clock edges; the waveform is kept as
+    edges_NAME.txt.
+    """
+    start = macro.running_start(folder, word, hold_code, max_step=FIXED_STEP, fixed=True)
+    deck = macro.ramp_deck(word, stop_ns, RATE, hold_code, RELEASE_NS, ramp_edges_ns, CODE_SAVES,
+                           start=start, max_step=FIXED_STEP, fixed=True)
+    spice.run(deck, name, folder)
+    table = spice.read_table(Path(folder) / "edges.txt", ["time"] + CODE_SAVES)
+    found = macro.read_edges(folder, vdd)
+    os.replace(Path(folder) / "edges.txt", Path(folder) / f"edges_{name}.txt")
+    return table, found
+
+
 def held_stretch(folder, word, code, vdd):
     """Rising delays of the stretch held at `code` from reset, settled as in the ramp run."""
-    start = macro.running_start(folder, word, code, max_step=FIXED_STEP, fixed=True)
-    stop = HELD_END_NS + 15.0
-    deck = macro.ramp_deck(word, stop, RATE, code, RELEASE_NS, [], CODE_SAVES,
-                           start=start, max_step=FIXED_STEP, fixed=True)
-    spice.run(deck, f"held_c{code}", folder)
-    table = spice.read_table(Path(folder) / "edges.txt", ["time"] + CODE_SAVES)
+    table, found = generator_run(folder, f"held_c{code}", word, code, HELD_END_NS + 15.0, [], vdd)
     if code_at_end(table, vdd) != code:
         raise spice.SimulationError(f"the held run ended at code {code_at_end(table, vdd)}, not {code}")
-    found = macro.read_edges(folder, vdd)
     rises = found["clk_in"][0]
     rising = edges.paired_delays(rises, found["clk_out"][0])
-    os.replace(Path(folder) / "edges.txt", Path(folder) / f"edges_held_c{code}.txt")
     held = rising[launched(rises, rising.size, SETTLE_NS, HELD_END_NS)]
     if held.size != HELD_EDGES:
         raise spice.SimulationError(f"{held.size} edges in the stretch held at code {code}")
@@ -100,16 +109,10 @@ def held_stretch(folder, word, code, vdd):
 
 def ramp_run(folder, word, vdd):
     """Figures of one ramp run at a trim word: swing, reversals and the held stretches."""
-    start = macro.running_start(folder, word, 0, max_step=FIXED_STEP, fixed=True)
-    deck = macro.ramp_deck(word, STOP_NS, RATE, 0, RELEASE_NS, [RAISE_NS, DROP_NS], CODE_SAVES,
-                           start=start, max_step=FIXED_STEP, fixed=True)
-    spice.run(deck, "ramp", folder)
-    table = spice.read_table(Path(folder) / "edges.txt", ["time"] + CODE_SAVES)
-    found = macro.read_edges(folder, vdd)
+    table, found = generator_run(folder, "ramp", word, 0, STOP_NS, [RAISE_NS, DROP_NS], vdd)
     rises, falls = found["clk_in"]
     rising = edges.paired_delays(rises, found["clk_out"][0])
     falling = edges.paired_delays(falls, found["clk_out"][1])
-    os.replace(Path(folder) / "edges.txt", Path(folder) / "edges_ramp.txt")
 
     held = rising[launched(rises, rising.size, SETTLE_NS, HELD_END_NS)]
     top = rising[launched(rises, rising.size, TOP_NS, TOP_NS + TOP_EDGES * PERIOD_NS)]
