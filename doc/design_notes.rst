@@ -149,7 +149,9 @@ Jitter transient started at the resting bias
   still carried the start-up kick while the ramp times were read. It now starts from the
   settled filter values of the other held benches (``macro.settled_start``). At slow,
   85 C, code 255 (schematic) the line delay moved from 11.97 to 11.49 ns and the estimate
-  from 2.97 to 2.93 ps.
+  from 2.97 to 2.93 ps. Without the kick the delays are longer, and on the extracted line
+  at slow, 0 C, code 255 the 30 ns run no longer held two falling output edges, so the
+  bench failed there. It now runs 40 ns.
 
 Charge held on the stack nodes
   The transition formula counts the noise that the carrying devices pass during the ramp.
