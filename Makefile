@@ -120,5 +120,27 @@ review-steps: deps rtl
 review-steps-fine: deps rtl
 	signoff sim review/review.toml steps --corner tt --at window=0,1,2 --at step_ps=12.5 --out $(REVIEW)/steps_fine -j 3
 
+# the generator's testbench and reset test, and its OpenROAD flow, each once
+.PHONY: logic flow
+logic: deps
+	signoff sim signoff/porspread.toml logic --corner tt --out $(BUILD)/logic -j 1
+
+flow: deps
+	signoff sim signoff/porspread.toml flow --corner tt --out $(BUILD)/flow -j 1
+
+# datasheet plots and figure table from a finished `make test` (RUN names that run)
+RUN ?= run of the working tree
+.PHONY: plots
+plots:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r doc/requirements.txt
+	$(PYTHON) doc/plots.py $(BUILD)/signoff/porspread/spec "$(RUN)"
+	$(PYTHON) doc/results_table.py --rst $(BUILD)/signoff/porspread/report.json "$(RUN)" > doc/results.rst
+
+# the model bench at three corners, then twenty modulation periods at each corner's parameters
+.PHONY: model-long
+model-long: deps rtl
+	signoff sim signoff/porspread.toml model --corner tt,slow,fast --out $(BUILD)/model -j 3
+	$(PYTHON) review/model_long.py $(BUILD)/model/spec/model/*/model.json | tee $(BUILD)/model/long.md
+
 clean:
 	rm -rf $(BUILD)

@@ -733,3 +733,115 @@ The ramp bench without truncation-error control
   rising half whose time points differ from a held cycle's. The code-255 stretch still
   drifts by about 0.09 ps a cycle (``top_held_repeat_ps`` 0.72 ps), about 0.05 % of the
   comparison.
+
+Model
+-----
+
+``porspread/model.py`` turns the DAC's current at every code into delay by the reciprocal
+law D(c) = D0 + Q / I(c), smooths the current with one first-order time constant before
+the line sees it, runs the generator's codes through ``porspread/modgen.py`` (checked
+against the RTL under Icarus by ``tests/test_modgen_twin.py``) and gives every edge a
+seeded Gaussian jitter. The ``model`` bench sets its parameters at the corner from the
+trim search, the DAC's 21 operating points at the die's word, an AC run of the line from
+iout to both starving gates at codes 0, 128 and 255, and held delays of the core at codes
+0, 128 and 255 (least-squares fit). It compares the model with held delays at 48, 96, 160
+and 208.
+
+The spectrum comes from numpy's FFT of one complex sample a cycle, the harmonic's phase of
+that cycle's rising and falling edges, so no waveform is sampled. The Gaussian resolution
+filter is applied to the resulting lines directly, so scipy.signal was not needed and the
+project does not install scipy.
+
+First runs (extracted line, ``signoff sim ... model --corner tt,slow,fast``, about 7 to 12
+CPU minutes a corner):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Word
+     - Range (ns)
+     - Filter (ns, NMOS and PMOS gate, code 128)
+     - Model error (% of range)
+     - Reduction at 4.0 ns (dB)
+     - Peak detector (dB)
+     - Reduction at own range (dB)
+   * - tt
+     - 7
+     - 4.932
+     - 153.6, 171.1
+     - 0.659
+     - 7.776
+     - 2.508
+     - 8.424
+   * - slow
+     - 4
+     - 4.763
+     - 168.8, 187.9
+     - 0.419
+     - 7.772
+     - 2.505
+     - 8.313
+   * - fast
+     - 9
+     - 5.733
+     - 143.6, 159.9
+     - 1.164
+     - 7.777
+     - 2.509
+     - 8.883
+
+The reduction at 4.0 ns hardly depends on the corner, because the DAC's current ratio
+I(0)/I(255) is 2.00 at every corner and the filter lags by less than 2 % of a modulation
+period. The stretch row's 8 dB is reached from about 4.3 ns of range up (8.005 dB at
+4.3 ns with tt's parameters), so ``emi_reduction_stretch`` is missed at the 4.0 ns that
+the held row allows, by 0.22 dB.
+The planted fault ``core_code_bits_crossed`` (DAC bits 6 and 7 crossed in the core)
+read 29.37 % at tt, while the reduction stayed at 7.776 dB, because the model takes its
+DAC current from the DAC alone.
+
+Filter lag from the DAC current
+  The line's filter was sized as 93 to 132 ns from the diode node to the gates. From the
+  DAC current the diode's own resistance adds to the filter resistor, and the AC runs read
+  138 to 201 ns (fast, code 0, NMOS side, to slow, code 255, PMOS side). The model takes
+  the two gates' mean at code 128.
+
+Long spectrum
+  ``make model-long`` runs the model bench at the three corners and then twenty
+  modulation periods at each corner's parameters, at its own range and at 4.0, 5.0 and
+  6.0 ns (``review/model_long.py``). At tt's parameters (model bench run above) it gave
+  8.426 dB at the die's 4.932 ns, 7.778 dB at 4.0 ns, 8.469 dB at 5.0 ns and 9.020 dB at
+  6.0 ns, with the peak detector at 2.99, 2.51, 3.03 and 3.46 dB.
+
+Generator bench and flow
+------------------------
+
+The profile's own steps against the 10 ps bound
+  The logic bench's reference model first used a 100 ns filter, and the 50 kHz profile
+  then read 10.34 ps a cycle at 5.0 ns against the bound of 10 ps (233 cycles over in
+  three periods). The smooth profile peaks at 9.18 ps, and the code's 1-LSB steps add
+  the rest. The plan's 0.103 % for this case says the same. The bench now uses the
+  smallest lag that the model bench measured (138 ns), which gives 9.953 ps. The bound
+  holds from about 133 ns up, so a filter made faster by more than 4 % would break it.
+  The finding is M1 in ``doc/design_review.rst``.
+
+Flow traps
+  ``benches/flow.py`` runs the kit's stock OpenROAD flow on ``modgen`` (``flow/``) and
+  times the routed design with one Liberty corner loaded at a time. Five traps were met:
+
+  1. ``sta::max_fanout_violation_count`` crashed openroad (signal 11) after the SPEF was
+     read. The script counts the violators of ``report_check_types`` instead.
+  2. 45 % utilisation asked for came out at 50 %, because timing repair and the clock tree
+     grow the synthesised area from 12,673 to 14,000 um2. 40 % gives 45.3 %.
+  3. The flow finds ABC's clock period by the SDC's variable ``clk_period``, so the SDC
+     keeps that name.
+  4. Port delays count from the clock pin, so the tree's latency (about 0.24 ns at fast)
+     counts against input hold. The flow added hold buffers, and the worst hold path at
+     both corners is an input (``hold_code[5]``).
+  5. The kit's Liberty (revision 0.1.4) differs from the flow platform's copy (0.1.3) in
+     footprint names, so the configuration names the kit's files for synthesis too.
+
+  The run gave slack of 0.1197 ns at slow and 0.0667 ns at fast (both hold), setup slack
+  of 4.55 and 5.27 ns, no routing violation, 1077 cells and 14,003 um2 of cells, at 232
+  to 266 CPU seconds. Timing uses the flow's one nominal extraction at both corners, so the
+  5 % derate is the only margin on wire RC.

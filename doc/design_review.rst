@@ -3,7 +3,8 @@ Design review findings
 
 The plan was reviewed before any circuit existed, and a second reading of the plan
 added one more case (S1). The first landing of the whole macro was reviewed in turn
-(R17 to R29), the crossed corners added C1, and our own jitter runs added P1. Each
+(R17 to R29), the crossed corners added C1, our own jitter runs added P1, and the
+generator's reference model added M1. Each
 serious finding has a test or a run
 in the project. Where that test is not built yet it says so here, and the missing part
 stands in ``signoff/pending``.
@@ -62,25 +63,29 @@ stands in ``signoff/pending``.
      - serious
      - hold_code acts only in reset, dropping ramp freezes both accumulators, and a move
        outside the profile walks at one code every 5 cycles.
-     - ``rtl/modgen.sv`` carries the rules and ``tests/rtl/modgen_smoke.sv`` checks the
-       walk's pace. ``make review-walk`` runs 100 cycles of the walk from 255 on
-       transistors (largest period error 0.079 %, recorded in ``doc/design_notes.rst``).
-       The self-checking logic bench with its reference model is not built yet.
+     - ``logic`` bench (``tests/rtl/modgen_tb.sv``, row ``logic_bench``): ramp and
+       hold_code toggled at seeded random cycles, reset at 1, 128, 200 and 255 with ramp
+       high, and a reference model that turns every cycle's code into a period change
+       through the reciprocal law and the bias filter, at most 10 ps a cycle (walk from
+       255 at 6.0 ns: 7.78 ps). ``make review-walk`` runs 100 cycles of the walk from 255
+       on transistors (largest period error 0.079 %, recorded in ``doc/design_notes.rst``).
+       The planted fault ``walk_counter_off_by_one`` must fail ``logic_bench``.
    * - R6
      - A rate change at the inflection, or a quarter period of 62.5 cycles, wraps the code.
      - serious
      - rate is read only in reset, quarter periods are 500, 250, 100 and 50 cycles with
        s = s0 (500/N)^2, and the code saturates at 0 and 255.
-     - ``tests/rtl/modgen_smoke.sv`` (0 to 255 at every rate within its step bound, the
-       freeze and the walk). The full logic bench (rate changes outside reset, three
-       periods) is not built yet.
+     - ``logic`` bench (row ``logic_bench``): three periods at each rate span exactly 0
+       to 255 with the unsaturated position inside the code range, every step within 1,
+       2, 3 or 6 LSB, and rate changes outside reset ignored.
+       ``tests/rtl/modgen_smoke.sv`` still runs the older 7 checks.
    * - R7
      - The CI estimate left out planted faults and the ramp run length.
      - serious
      - The ramp bench runs one 100-cycle rising half at 500 kHz; CPU seconds per cycle are
        measured on the whole macro and set every bench's ``minutes``.
-     - The figure and the run that made it are in ``doc/design_notes.rst``. The timed
-       whole run with faults waits for the faults.
+     - The figure and the run that made it are in ``doc/design_notes.rst``. Every planted
+       fault (DAC, layout, model and logic) is in the timed CI run.
    * - R8
      - The filter lags the vertex, so the ramp swing under-reads.
      - minor
@@ -115,7 +120,12 @@ stands in ``signoff/pending``.
      - minor
      - Average power in a 100 kHz Gaussian window over whole modulation periods; the peak
        detector is printed for information.
-     - Model not built yet (its unit tests come with it).
+     - ``tests/test_model.py``: an unmodulated clock reads 0.0 dB, a linear ±0.1 %
+       triangle at 5.0 ns 8.25 ± 0.2 dB (8.253), the plan's bent profile 7.8 and 8.5 dB at
+       4.0 and 5.0 ns, the peak detector 2.5 to 3.5 dB, a missing or garbled edge list
+       fails, and a factor of 2 in the range is caught both in the spectrum and in the
+       agreement figure. The ``model`` bench prints both readings (row
+       ``emi_reduction``).
    * - R14
      - The jitter budget left out the reference mirror.
      - minor
@@ -180,7 +190,8 @@ stands in ``signoff/pending``.
        values reads a delay up to 170 ps short.
      - minor
      - Every deck that reads early edges starts its filters at the running level.
-     - Row ``model_agreement``, which waits for the model.
+     - The ``model`` bench's held delays start settled (``macro.held_delay``), and row
+       ``model_agreement`` compares them with the model: 0.42 to 1.16 % of the range.
    * - R22
      - A bench stopped on the code as signoff hands it ('255.0').
      - minor
@@ -222,7 +233,8 @@ stands in ``signoff/pending``.
      - A walk of one code every 5 cycles reaches 0.105 % on one period.
      - minor
      - One code every 7 cycles.
-     - ``tests/rtl/modgen_smoke.sv`` (the walk's pace); ``make review-walk``.
+     - ``logic`` bench: the walk at one code every 7 cycles from 1, 128, 200 and 255, and
+       its period change at 6.0 ns against 10 ps (7.78 ps); ``make review-walk``.
    * - R29
      - A two-cell calibration weighs the keepers differently from sixteen cells.
      - minor
@@ -250,6 +262,20 @@ stands in ``signoff/pending``.
      - ``tests/test_jitter.py`` (known answer of the sampled charge, bad arguments);
        ``jitter`` bench prints ``stack_ps``; rows ``jitter``, ``jitter_each_corner`` and
        ``jitter_high_supply``.
+   * - M1
+     - The logic bench's bound of 10 ps a cycle is below what the 50 kHz profile itself
+       makes with a 100 ns filter. The code's 1-LSB steps add ripple to the smooth peak of
+       9.18 ps, and the reference model read 10.34 ps at 5.0 ns (the plan quotes 0.103 %
+       for the same case).
+     - minor
+     - The reference model takes the line's own lag from the DAC current to the starving
+       gates, which the ``model`` bench's AC runs put at 138 to 201 ns over corners and
+       codes 0, 128 and 255 (its smallest, fast, code 0, NMOS side). The bound holds from
+       about 133 ns up, so the margin is small. The trimmed range is the trim target, 5.0
+       ns; a die at the trimmed row's 5.25 ns limit would read about 10.45 ps.
+     - ``logic`` bench: ``profile_period_ps`` 9.953 ps at 138 ns; the ``model`` bench
+       prints the profile's largest period change at each corner's own time constant
+       (``profile_period_ps``, 9.77 to 9.87 ps).
    * - S1
      - By the plan's own formula the line alone gives about 3.1 ps at slow, 85 C, code
        255 (100 fF a node, Vov 0.25 V, 96 uA), and 3.7 ps with the biases and buffers,

@@ -155,8 +155,21 @@ def read_delays(folder, vdd, name="edges.txt", polarity="rising"):
     return edges.paired_delays(found["clk_in"][index], found["clk_out"][index])
 
 
+HELD = {}
+
+
 def held_delay(folder, word, code, vdd=None, temp=None):
-    """Delay at a held code from the third and fourth rising edges, bias kick cancelled."""
+    """Delay at a held code from the third and fourth rising edges, bias kick cancelled.
+
+    A bench that asks again for the same point gets the first run's delay back.
+    """
+    point = (str(folder), word, code, vdd, temp)
+    if point not in HELD:
+        HELD[point] = run_held(folder, word, code, vdd, temp)
+    return HELD[point]
+
+
+def run_held(folder, word, code, vdd, temp):
     level = vdd if vdd is not None else float(spice.signoff_setting("vdd"))
     start = settled_start(folder, word, code, vdd, temp)
     spice.run(held_deck(word, code, 5, vdd, temp, start), f"held_w{word}_c{code}", folder)

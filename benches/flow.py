@@ -1,0 +1,201 @@
+"""flow bench: modgen through the kit's stock OpenROAD flow, then the routed design timed at slow and at fast."""
+
+import json
+import math
+import os
+import re
+import resource
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from porspread import spice  # noqa: E402
+
+FLOW = ROOT / "flow"
+DESIGN = "modgen"
+PLATFORM = "ihp-sg13g2"
+LIBERTY = {
+    "slow": "sg13g2_stdcell_slow_1p08V_125C.lib",
+    "fast": "sg13g2_stdcell_fast_1p32V_m40C.lib",
+}
+DEFAULT_CORES = 2
+
+
+class FlowError(RuntimeError):
+    """A flow step or a timing run that failed, or a report that can't be read."""
+
+
+def number(pattern, text, where):
+    """The last number caught by `pattern` in `text`; none found is an error."""
+    found = re.findall(pattern, text, re.M)
+    if not found:
+        raise FlowError(f"{where}: no match for {pattern!r}")
+    try:
+        return float(found[-1])
+    except ValueError as error:
+        raise FlowError(f"{where}: {found[-1]!r} is not a number") from error
+
+
+def section(text, name, where):
+    """Lines printed between 'NAME begin' and 'NAME end'."""
+    match = re.search(rf"^{name} begin\n(.*?)^{name} end$", text, re.M | re.S)
+    if match is None:
+        raise FlowError(f"{where}: the {name} report is missing")
+    return match.group(1)
+
+
+def clean_environment(cores):
+    environment = dict(os.environ)
+
+    # A make above this bench must not hand its jobs or flags down to the flow.
+    for name in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES"):
+        environment.pop(name, None)
+
+    environment["NUM_CORES"] = str(cores)
+    return environment
+
+
+def run_flow(work, cores):
+    """Synthesis to the final report in `work`, which is emptied first."""
+    flow_home = os.environ.get("FLOW_HOME")
+    if not flow_home or not Path(flow_home, "Makefile").is_file():
+        raise FlowError("FLOW_HOME does not hold the flow's Makefile")
+
+    # Old results would let make skip every step.
+    if work.exists():
+        shutil.rmtree(work)
+    work.mkdir(parents=True)
+
+    command = ["make", "-C", flow_home, f"DESIGN_CONFIG={FLOW / 'config.mk'}",
+               f"WORK_HOME={work}", f"NUM_CORES={cores}", "finish"]
+    log = work / "make.log"
+    with log.open("w") as output:
+        result = subprocess.run(command, stdout=output, stderr=subprocess.STDOUT,
+                                env=clean_environment(cores))
+    if result.returncode != 0:
+        raise FlowError(f"the flow stopped with exit code {result.returncode}; see {log}")
+
+
+def route_violations(logs, reports):
+    """Detailed-route DRC violations after the router's last iteration."""
+    log = logs / "5_2_route.log"
+    if not log.is_file():
+        raise FlowError(f"{log} was not written")
+    text = log.read_text()
+    count = number(r"Number of violations = (\d+)\.", text, log.name)
+
+    metrics = logs / "5_2_route.json"
+    if not metrics.is_file():
+        raise FlowError(f"{metrics} was not written")
+    recorded = json.loads(metrics.read_text()).get("detailedroute__route__drc_errors")
+    if recorded is None:
+        raise FlowError(f"{metrics.name} has no detailedroute__route__drc_errors")
+    if recorded != count:
+        raise FlowError(f"the route log reads {count:g} violations, its metrics {recorded}")
+
+    if not (reports / "5_route_drc.rpt").is_file():
+        raise FlowError("the router wrote no DRC report")
+    return int(count)
+
+
+def final_metrics(logs):
+    """Cell count, cell area and core area of the finished design."""
+    path = logs / "6_report.json"
+    if not path.is_file():
+        raise FlowError(f"{path} was not written")
+    metrics = json.loads(path.read_text())
+    values = {}
+    for key, name in (("finish__design__instance__count__stdcell", "cells"),
+                      ("finish__design__instance__area__stdcell", "cell_area"),
+                      ("finish__design__core__area", "core_area")):
+        if not isinstance(metrics.get(key), (int, float)):
+            raise FlowError(f"{path.name} has no number for {key}")
+        values[name] = float(metrics[key])
+    if values["cells"] <= 0 or values["core_area"] <= 0:
+        raise FlowError(f"{path.name} reads an empty design")
+    return values
+
+
+def timing_figures(text, where):
+    """Slacks and counts from the log of flow/timing.tcl."""
+    if re.search(r"^\[ERROR|^error", text, re.M) or not re.search(r"^timing done$", text, re.M):
+        raise FlowError(f"{where}: the timing run did not finish cleanly")
+
+    endpoints = number(r"^endpoints = (\d+)$", text, where)
+    setup = number(r"^setup_slack = (\S+)$", text, where)
+    hold = number(r"^hold_slack = (\S+)$", text, where)
+
+    # An unconstrained design reads infinite slack.
+    if endpoints == 0 or not all(math.isfinite(value) and abs(value) < 1e3 for value in (setup, hold)):
+        raise FlowError(f"{where}: no constrained paths")
+
+    setup_issues = [line for line in section(text, "check_setup", where).splitlines() if line.strip()]
+    electrical = section(text, "electrical", where).count("(VIOLATED)")
+    return {"setup": setup, "hold": hold, "endpoints": int(endpoints),
+            "setup_issues": len(setup_issues), "electrical": electrical}
+
+
+def time_corner(folder, results, corner):
+    """Setup and hold slack of the routed design with one library corner loaded."""
+    kit = os.environ.get("PDK_ROOT")
+    if not kit:
+        raise FlowError("PDK_ROOT is not set")
+    liberty = Path(kit, "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib", LIBERTY[corner])
+    environment = dict(os.environ,
+                       TIMING_LIBERTY=str(liberty),
+                       TIMING_ODB=str(results / "6_final.odb"),
+                       TIMING_SPEF=str(results / "6_final.spef"),
+                       TIMING_SDC=str(FLOW / f"{DESIGN}.sdc"))
+    log = folder / f"timing_{corner}.log"
+    command = ["openroad", "-no_init", "-no_splash", "-threads", "1", "-exit", str(FLOW / "timing.tcl")]
+    result = subprocess.run(command, cwd=folder, env=environment, capture_output=True, text=True)
+    text = result.stdout + result.stderr
+    log.write_text(text)
+    if result.returncode != 0:
+        raise FlowError(f"timing at {corner} exited with {result.returncode}; see {log}")
+    return timing_figures(text, str(log))
+
+
+def main():
+    folder = Path(spice.signoff_setting("dir")).resolve()
+    cores = min(int(os.environ.get("NUM_CORES", DEFAULT_CORES)), DEFAULT_CORES)
+    start = resource.getrusage(resource.RUSAGE_CHILDREN)
+
+    work = folder / "orfs"
+    run_flow(work, cores)
+    nested = Path(PLATFORM, DESIGN, "base")
+    results = work / "results" / nested
+    logs = work / "logs" / nested
+    for name in ("6_final.odb", "6_final.spef", "6_final.gds"):
+        if not (results / name).is_file():
+            raise FlowError(f"the flow wrote no {name}")
+
+    violations = route_violations(logs, work / "reports" / nested)
+    design = final_metrics(logs)
+    timing = {corner: time_corner(folder, results, corner) for corner in LIBERTY}
+
+    end = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (end.ru_utime - start.ru_utime) + (end.ru_stime - start.ru_stime)
+
+    for corner, figures in timing.items():
+        print(f"slack_{corner}_ns = {min(figures['setup'], figures['hold']):.4f}")
+    print(f"violations = {violations}")
+    for corner, figures in timing.items():
+        print(f"setup_slack_{corner}_ns = {figures['setup']:.4f}")
+        print(f"hold_slack_{corner}_ns = {figures['hold']:.4f}")
+        print(f"endpoints_{corner} = {figures['endpoints']}")
+        print(f"setup_check_lines_{corner} = {figures['setup_issues']}")
+        print(f"electrical_violations_{corner} = {figures['electrical']}")
+    print(f"cells = {design['cells']:.0f}")
+    print(f"cell_area_um2 = {design['cell_area']:.1f}")
+    print(f"utilisation_pct = {100 * design['cell_area'] / design['core_area']:.1f}")
+    print(f"cpu_s = {cpu:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    spice.bench_main(main, "flow bench", also=(FlowError, OSError, json.JSONDecodeError))

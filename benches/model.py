@@ -1,0 +1,125 @@
+"""model bench: the model's parameters from block runs at the corner, its agreement with the
+core's held delays, and the EMI reduction it predicts."""
+
+import json
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from porspread import dac, macro, model, spice  # noqa: E402
+
+FIT_CODES = (0, 128, 255)
+COMPARE_CODES = (48, 96, 160, 208)
+# the smallest range that the held row allows
+EMI_RANGE = 4.0e-9
+TRIMMED_RANGE = 5.0e-9
+FILTER_GATES = ("nstarve", "pstarve")
+FILTER_CODES = (0, 128, 255)
+
+
+def filter_deck(word, code):
+    """AC run of the line with static clock inputs, a small current at iout beside the DAC's."""
+    saves = " ".join(f"vm(xline.{gate})" for gate in FILTER_GATES)
+    return f"""porspread line bias filter
+.include {spice.signoff_setting('header')}
+.include {spice.signoff_setting('netlist')}
+Vvdd vdd 0 {{vdd}}
+Iref iref 0 10u
+{macro.bit_sources('trim', word, 4, '{vdd}')}
+{macro.bit_sources('code', code, 8, '{vdd}')}
+xmirror iref trim0 trim1 trim2 trim3 vbp vbc vdd 0 ref_mirror
+xdac code0 code1 code2 code3 code4 code5 code6 code7 vbp vbc iout idump vdd 0 dac
+Istep 0 iout dc 0 ac 1
+xline 0 vdd iout idump dp dn vdd 0 delay_line
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+ac dec 40 10k 100meg
+wrdata filter.txt {saves}
+echo run done
+.endc
+.end
+"""
+
+
+def time_constant(frequency, magnitude):
+    """First-order time constant from where the response falls 3 dB below its low end."""
+    level = magnitude / magnitude[0]
+    below = np.nonzero(level < 1 / np.sqrt(2))[0]
+    if below.size == 0 or below[0] == 0:
+        raise spice.SimulationError("the filter's response never falls 3 dB inside the sweep")
+    k = below[0]
+    corner = np.exp(np.interp(-1 / np.sqrt(2), -level[k - 1:k + 1], np.log(frequency[k - 1:k + 1])))
+    return 1 / (2 * np.pi * corner)
+
+
+def filter_time_constants(folder, word):
+    """Time constants from iout to each starving gate, keyed by (gate, code)."""
+    columns = [f"vm(xline.{gate})" for gate in FILTER_GATES]
+    taus = {}
+    for code in FILTER_CODES:
+        spice.run(filter_deck(word, code), f"filter_c{code}", folder)
+        table = spice.read_table(Path(folder) / "filter.txt", ["frequency"] + columns)
+        for gate, column in zip(FILTER_GATES, columns):
+            taus[(gate, code)] = time_constant(table["frequency"], table[column])
+    return taus
+
+
+def main():
+    folder = spice.signoff_setting("dir")
+    vdd = float(spice.signoff_setting("vdd"))
+    temp = float(spice.signoff_setting("temp"))
+
+    # the die's own trim word, then the blocks at the corner's supply and temperature
+    word, _ = macro.trim_search(folder)
+    current, _ = dac.transfer(spice.run(dac.deck(word, with_headroom=False), "dac", folder))
+    taus = filter_time_constants(folder, word)
+    held = {code: macro.held_delay(folder, word, code, vdd, temp)
+            for code in FIT_CODES + COMPARE_CODES}
+
+    # the model's one time constant is the two gates' mean at mid code
+    mid = float(np.mean([taus[(gate, 128)] for gate in FILTER_GATES]))
+    corner = model.fit(current, FIT_CODES, [held[code] for code in FIT_CODES], mid)
+    error = model.agreement_pct(corner, COMPARE_CODES, [held[code] for code in COMPARE_CODES])
+    fit_error = model.agreement_pct(corner, FIT_CODES, [held[code] for code in FIT_CODES])
+
+    # spectrum at the smallest allowed range, and at the corner's own for information
+    worst = corner.with_range(EMI_RANGE)
+    rising, falling = model.profile_edges(worst)
+    reduction = model.reduction_db(rising, falling)
+    peak = model.peak_detector_db(rising, falling)
+    own = model.reduction_db(*model.profile_edges(corner))
+    period_change = model.largest_period_change(model.profile_delays(corner.with_range(TRIMMED_RANGE)))
+
+    record = {"word": word, "vdd": vdd, "temp": temp, "current": current.tolist(),
+              "fixed_delay": corner.fixed_delay, "charge": corner.charge, "tau": corner.tau,
+              "tau_gates": {f"{gate}_c{code}": tau for (gate, code), tau in taus.items()},
+              "jitter": corner.jitter,
+              "held": {str(code): delay for code, delay in held.items()}}
+    (Path(folder) / "model.json").write_text(json.dumps(record, indent=1))
+
+    print(f"word = {word}")
+    print(f"iout_code0_ua = {current[0] * 1e6:.3f}")
+    print(f"iout_code255_ua = {current[-1] * 1e6:.3f}")
+    for (gate, code), tau in taus.items():
+        print(f"tau_{gate}_c{code}_ns = {tau * 1e9:.1f}")
+    print(f"tau_smallest_ns = {min(taus.values()) * 1e9:.1f}")
+    print(f"fixed_delay_ns = {corner.fixed_delay * 1e9:.4f}")
+    print(f"range_ns = {corner.delay_range * 1e9:.4f}")
+    for code in FIT_CODES + COMPARE_CODES:
+        print(f"held_c{code}_ns = {held[code] * 1e9:.4f}  model {float(corner.delay(code)) * 1e9:.4f}")
+    print(f"fit_error_pct = {fit_error:.3f}")
+    print(f"delay_error_pct = {error:.3f}")
+    print(f"reduction_db = {reduction:.3f}")
+    print(f"peak_detector_db = {peak:.3f}")
+    print(f"reduction_own_range_db = {own:.3f}")
+    print(f"profile_period_ps = {period_change * 1e12:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    spice.bench_main(main, "model bench")

@@ -1,0 +1,172 @@
+porspread datasheet
+===================
+
+porspread is a spread-spectrum clock modulator hard macro on IHP SG13G2. It takes a clean
+100 MHz clock and gives back a copy whose period follows a 50 kHz triangle of about
+±0.1 %, centred, which lowers that copy's 5th-harmonic emission peak by at least 5 dB in a
+100 kHz resolution bandwidth. It is meant for the clock that a chip drives to board
+peripherals. A reference that must stay within ±100 ppm, such as a SerDes reference, must
+not be taken from it.
+
+Every output edge is its own input edge plus a delay. A 16-cell differential
+current-starved delay line sets that delay, and an 8-bit current DAC sets the line's
+starving current. The generator (``modgen``) steps the DAC code once a cycle along a
+parabola, so the delay follows the integral of a triangle and the output frequency follows
+the triangle. The mean output frequency equals the input's exactly, and random jitter does
+not accumulate from cycle to cycle as it does in a PLL.
+
+.. image:: delay_vs_code.png
+
+The delay rises with the code as the reciprocal of the starving current, so its step is
+about four times larger at code 255 than at code 0. The generator's parabola is not
+corrected for this, so the frequency profile is a triangle bent by the reciprocal law.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 10 64
+
+   * - Pin
+     - Direction
+     - Domain
+     - Function
+   * - clk_in
+     - in
+     - vddd
+     - 100 MHz reference clock, 50 % duty
+   * - clk_out
+     - out
+     - vdd
+     - spread clock to the clock-tree root (rated load: one sg13g2_buf_16 and 100 fF)
+   * - iref
+     - in
+     - vdd
+     - 10 uA reference current drawn out of the pin
+   * - trim[3:0]
+     - in
+     - vddd
+     - spread-depth trim word, static after production trim
+   * - ramp
+     - in
+     - vddd
+     - 1 modulates, 0 freezes the code where it is
+   * - hold_code[7:0]
+     - in
+     - vddd
+     - code that the line holds while rst_n is low
+   * - rate[1:0]
+     - in
+     - vddd
+     - modulation rate, read while rst_n is low: 0 is 50 kHz, 1 is 100 kHz, 2 is 250 kHz,
+       3 is 500 kHz
+   * - rst_n
+     - in
+     - vddd
+     - asynchronous reset of the generator, released on the clock
+   * - vdd, vss
+     - supply
+     -
+     - analog supply
+   * - vddd
+     - supply
+     -
+     - logic supply
+
+Operating conditions
+--------------------
+
+Both supplies run from 1.08 to 1.32 V, and the junction temperature from 0 to 85 C. The
+macro draws its bias from iref alone. It needs no calibration at power-up beyond the
+trim word, which is found once in production.
+
+Operation
+---------
+
+While rst_n is low the generator shows hold_code on the DAC, so the line holds a fixed
+delay, and reads rate. After rst_n rises and ramp is high, the generator starts its profile
+at the lower vertex (code 0). If hold_code was not 0, it first walks the code down to 0 at
+one code every 7 cycles, which keeps every period within 0.1 % of the input's. At 50 kHz the
+code then moves by at most one LSB a cycle and spans exactly 0 to 255 in each half period.
+Dropping ramp freezes the code and both accumulators, and raising it again continues the
+profile from where it stopped. rate is read only in reset, because changing it mid-profile
+would break the parabola. The three faster rates exist for testing (the ramp bench uses
+500 kHz).
+
+The line's bias filter (138 to 201 ns from the DAC current to the starving gates over
+corners and codes, ``model`` bench AC runs, extracted line) smooths each code step.
+
+Trim
+~~~~
+
+The spread depth is the line's delay range, D(255) - D(0), which must be 5.0 ns within
+5 % for a ±0.1 % spread at 50 kHz. It scales with (24 + w)/32 for trim word w, so words 0 to
+15 cover untrimmed ranges from 4.1 to 6.7 ns. The production procedure holds the code at
+1.2 V and 27 C and does the following:
+
+1. Hold the code at 0 and at 255 with word 8 and read the delay of the third and fourth
+   rising edges after the bias has settled. Their difference is R8.
+2. Predict w* = round(32 × 5.0 ns / R8 - 24).
+3. Measure the range at w* and its two neighbours, and keep the word nearest 5.0 ns.
+
+The step between words is 1/(24 + w) of the range, so the trimmed range is within 2.1 %
+of 5.0 ns. With the word held, the range stays within 20 % of 5.0 ns over supply and
+temperature (row ``delay_range_held``).
+
+Start-up
+~~~~~~~~
+
+clk_out stays at a rail while the line is idle or has no bias, so it never toggles at
+mid-rail. The DAC's gate filter is the slowest pole of the bias, and the output delay is
+within about 1 % of its trimmed value about 300 us after iref arrives (``make
+review-startup``, schematic, tt). The line's own filter settles in about 1 us after the
+clock starts.
+
+Spectrum
+--------
+
+.. image:: spectrum.png
+
+The EMI figure is the largest average power at the 5th harmonic in a 100 kHz Gaussian
+resolution bandwidth over whole modulation periods, against the unmodulated clock's
+harmonic. The model gives it with each corner's parameters at the smallest range that the
+held row allows (4.0 ns), where the reduction is 7.77 to 7.78 dB at every corner, and
+8.3 to 8.9 dB at the dies' own ranges (``model`` bench, first runs, recorded in
+``doc/design_notes.rst``). A swept peak detector reads about 2.5 dB at 4.0 ns, since it
+catches the instant the modulated clock sweeps through the filter.
+
+.. image:: ramp_delay.png
+
+The ramp bench runs the whole macro with the generator at 500 kHz on the extracted line:
+a stretch held at code 0, the rising half of the profile, and a hold at code 255.
+
+Area
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Area
+     - Source
+   * - delay line (16 cells, dummies, bias filters, MIM capacitors)
+     - 60,959 um2
+     - drawn (``make layout``), ``signoff/delay_line.toml``
+   * - generator (``modgen``), 1077 cells
+     - 14,003 um2 of cells at 45.3 % utilisation
+     - routed by ``benches/flow.py``
+   * - input buffer, reference mirror, DAC, output stage
+     - not drawn
+     - schematic
+
+.. image:: delay_line.png
+
+Figures
+-------
+
+Every row of the specification and the project's own rows, with the verdict and the
+source of each figure. Rows marked pending are listed with their reasons and best figures
+in ``signoff/pending``.
+
+.. include:: results.rst

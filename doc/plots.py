@@ -1,0 +1,109 @@
+"""Datasheet plots from a signoff run of signoff/porspread.toml (make plots)."""
+
+import argparse
+import json
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from porspread import edges, model, spice  # noqa: E402
+
+CORNERS = ("tt", "slow", "fast")
+EMI_RANGE = 4.0e-9
+
+
+def corner_record(spec, corner):
+    path = spec / "model" / corner / "model.json"
+    record = json.loads(path.read_text())
+    fitted = model.Corner(np.array(record["current"]), record["fixed_delay"], record["charge"],
+                          record["tau"], record["jitter"])
+    return record, fitted
+
+
+def delay_against_code(spec, out, source):
+    figure, axes = plt.subplots(figsize=(6, 4))
+    codes = np.arange(model.CODES)
+    for corner in CORNERS:
+        record, fitted = corner_record(spec, corner)
+        line, = axes.plot(codes, fitted.delay(codes) * 1e9, label=f"{corner} model")
+        held = sorted((int(code), delay) for code, delay in record["held"].items())
+        axes.plot([c for c, _ in held], [d * 1e9 for _, d in held], "o", color=line.get_color(),
+                  label=f"{corner} transistors")
+    axes.set_xlabel("code")
+    axes.set_ylabel("delay clk_in to clk_out (ns)")
+    axes.set_title("Held delay against code, trimmed word, extracted line", fontsize=10)
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=7, ncol=2)
+    figure.text(0.01, 0.01, source, fontsize=6)
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    figure.savefig(out, dpi=110)
+
+
+def spectrum(spec, out, source):
+    _, fitted = corner_record(spec, "tt")
+    scaled = fitted.with_range(EMI_RANGE)
+    rising, falling = model.profile_edges(scaled)
+    offsets, amplitudes = model.harmonic_lines(rising, falling)
+    centres = model.centres(2e6, 2e3)
+    near = np.abs(offsets) < 3e6
+    power = np.abs(amplitudes[near]) ** 2
+    reading = model.rbw_response(centres[:, None] - offsets[near][None, :]) @ power
+    unmodulated = model.rbw_response(centres)
+
+    figure, axes = plt.subplots(figsize=(6, 4))
+    axes.plot((500e6 + centres) / 1e6, 10 * np.log10(unmodulated + 1e-12), label="unmodulated")
+    axes.plot((500e6 + centres) / 1e6, 10 * np.log10(reading), label="modulated, 4.0 ns range")
+    axes.axhline(-model.reduction_db(rising, falling), color="grey", linestyle=":", linewidth=0.8)
+    axes.set_ylim(-40, 3)
+    axes.set_xlabel("frequency (MHz)")
+    axes.set_ylabel("power in 100 kHz Gaussian RBW (dB)")
+    axes.set_title("5th harmonic, average power, tt parameters (model)", fontsize=10)
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=8)
+    figure.text(0.01, 0.01, source, fontsize=6)
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    figure.savefig(out, dpi=110)
+
+
+def ramp_delay(spec, out, source):
+    folder = spec / "ramp" / "tt"
+    level = 1.2
+    table = spice.read_table(folder / "edges_ramp.txt", ["time", "v(clk_in)", "v(clk_out)"])
+    found = {pin: edges.crossings(table["time"], table[f"v({pin})"], level / 2)
+             for pin in ("clk_in", "clk_out")}
+    rises = found["clk_in"][0]
+    delays = edges.paired_delays(rises, found["clk_out"][0])
+
+    figure, axes = plt.subplots(figsize=(6, 4))
+    axes.plot(rises[:delays.size] * 1e6, delays * 1e9, ".", markersize=2)
+    axes.set_xlabel("time (us)")
+    axes.set_ylabel("rising delay clk_in to clk_out (ns)")
+    axes.set_title("Ramp at 500 kHz: held at 0, rising half, held at 255 (tt)", fontsize=10)
+    axes.grid(alpha=0.3)
+    figure.text(0.01, 0.01, source, fontsize=6)
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    figure.savefig(out, dpi=110)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("spec", type=Path, help="the run's spec folder, build/signoff/porspread/spec")
+    parser.add_argument("source", help="the run, as it is named under each plot")
+    parser.add_argument("--out", type=Path, default=Path(__file__).resolve().parent)
+    arguments = parser.parse_args()
+
+    delay_against_code(arguments.spec, arguments.out / "delay_vs_code.png", arguments.source)
+    spectrum(arguments.spec, arguments.out / "spectrum.png", arguments.source)
+    ramp_delay(arguments.spec, arguments.out / "ramp_delay.png", arguments.source)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,457 @@
+// Self-checking testbench of the modulation generator against a closed-form reference model.
+`timescale 1ns / 1ps
+
+module modgen_tb;
+
+    // reference profile, in codes of 2^-FRACTION
+    localparam int     FRACTION = 20;
+    localparam longint STEP_BASE = 1070;
+    localparam int     WALK_CYCLES = 7;
+    localparam longint TOP = 64'sd256 <<< FRACTION;
+
+    // delay law and bias filter for the period bound
+    localparam real CYCLE_NS = 10.0;
+    // The smallest lag from the DAC current to a starving gate that the model bench's AC
+    // runs found (fast, code 0, NMOS side). At 100 ns the profile's own 1-LSB steps reach
+    // 10.34 ps a cycle, and the bound holds from about 133 ns up.
+    localparam real FILTER_NS = 138.0;
+    localparam real PROFILE_RANGE_PS = 5000.0;
+    localparam real WALK_RANGE_PS = 6000.0;
+    localparam real PERIOD_BOUND_PS = 10.0;
+
+    localparam int unsigned SEED = 32'h2f6b_91c3;
+    localparam int WATCHDOG_CYCLES = 200000;
+    localparam int REPORTED = 5;
+
+    // check groups
+    localparam int MODEL = 0;
+    localparam int SPAN = 1;
+    localparam int RANGE = 2;
+    localparam int STEP = 3;
+    localparam int WALK = 4;
+    localparam int RATE = 5;
+    localparam int PERIOD = 6;
+    localparam int COVERAGE = 7;
+    localparam int GROUPS = 8;
+
+    logic       clk = 1'b0;
+    logic       rst_n = 1'b0;
+    logic       ramp = 1'b0;
+    logic [1:0] rate = 2'd0;
+    logic [7:0] hold_code = 8'd0;
+    logic [7:0] code;
+
+    modgen dut (.*);
+
+    always #5 clk = ~clk;
+
+    int checks [GROUPS];
+    int failed [GROUPS];
+    int ramp_toggles = 0;
+    int hold_changes = 0;
+    int rate_changes = 0;
+    real profile_peak_ps = 0.0;
+    real walk_peak_ps = 0.0;
+
+    // model state: release synchronizer, pins read in reset, ramp-high cycles since release
+    int     model_sync = 0;
+    int     model_hold = 0;
+    int     model_rate = 0;
+    longint model_ramp_cycles = 0;
+
+    // one entry per running cycle, with negative steps during the walk
+    bit     checking = 1'b0;
+    int     trace_code [$];
+    longint trace_steps [$];
+    longint trace_position [$];
+
+    int unsigned random_state = SEED;
+
+    function automatic int random_below(input int limit);
+        random_state = random_state * 32'd1664525 + 32'd1013904223;
+        return int'((random_state >> 8) % limit);
+    endfunction
+
+    // count a check; true when its failure should be printed
+    function automatic bit report(input int group, input bit ok);
+        checks[group]++;
+        if (ok) return 1'b0;
+        failed[group]++;
+        return failed[group] <= REPORTED;
+    endfunction
+
+    // reference model
+
+    function automatic longint quarter_cycles(input int rate_word);
+        case (rate_word)
+            0:       return 500;
+            1:       return 250;
+            2:       return 100;
+            default: return 50;
+        endcase
+    endfunction
+
+    function automatic longint slope_step(input int rate_word);
+        longint ratio;
+        ratio = 500 / quarter_cycles(rate_word);
+        return STEP_BASE * ratio * ratio;
+    endfunction
+
+    // The slope is a triangle of period 4N starting at 0 at the lower vertex, so the position
+    // after k cycles is a parabola about the nearer vertex. The position of a cycle includes
+    // the slope of the cycles before it only, which is where the k - 1 and k + 1 come from.
+    function automatic longint profile_position(input int rate_word, input longint steps);
+        longint n;
+        longint s;
+        longint k;
+        n = quarter_cycles(rate_word);
+        s = slope_step(rate_word);
+        k = steps % (4 * n);
+        if (k <= n)          return s * k * (k - 1) / 2;
+        else if (k <= 2 * n) return s * n * n - s * (2 * n - k) * (2 * n - k + 1) / 2;
+        else if (k <= 3 * n) return s * n * n - s * (k - 2 * n) * (k - 2 * n - 1) / 2;
+        else                 return s * (4 * n - k) * (4 * n - k + 1) / 2;
+    endfunction
+
+    function automatic int saturate(input longint position);
+        longint whole;
+        whole = position >>> FRACTION;
+        if (whole < 0) return 0;
+        if (whole > 255) return 255;
+        return int'(whole);
+    endfunction
+
+    function automatic bit model_running();
+        return rst_n === 1'b1 && model_sync == 2;
+    endfunction
+
+    function automatic longint model_steps();
+        return model_ramp_cycles - longint'(WALK_CYCLES * model_hold);
+    endfunction
+
+    function automatic int expected_code();
+        if (!model_running()) return int'(hold_code);
+        if (model_steps() < 0) return model_hold - int'(model_ramp_cycles / WALK_CYCLES);
+        return saturate(profile_position(model_rate, model_steps()));
+    endfunction
+
+    // The model reads the pins at the rising edge, where they have been stable since the
+    // falling edge, and the comparison waits 2 ns for the generator's outputs to settle.
+    // hold_code and rate are still read on the two edges after rst_n rises, because the
+    // generator releases its reset through a two-stage synchronizer.
+    always @(posedge clk) begin
+        if (rst_n !== 1'b1) begin
+            model_sync = 0;
+        end else if (model_sync < 2) begin
+            model_hold = int'(hold_code);
+            model_rate = int'(rate);
+            model_ramp_cycles = 0;
+            model_sync++;
+        end else if (ramp) begin
+            model_ramp_cycles++;
+        end
+        #2 check_cycle();
+    end
+
+    task automatic check_cycle();
+        int expected;
+        if (!checking) return;
+        expected = expected_code();
+        if (report(MODEL, code === 8'(expected)))
+            $display("FAIL at %0d ns: code %0d, model %0d (hold %0d, rate %0d, %0d ramp cycles)",
+                     $time, code, expected, model_hold, model_rate, model_ramp_cycles);
+        if (model_running()) begin
+            trace_code.push_back($isunknown(code) ? -1 : int'(code));
+            trace_steps.push_back(model_steps());
+            trace_position.push_back(model_steps() < 0 ? 0 : profile_position(model_rate, model_steps()));
+        end
+    endtask
+
+    // stimulus
+
+    task automatic cycles(input int count);
+        repeat (count) @(negedge clk);
+    endtask
+
+    // reset with the given pins, release, and wait out the release synchronizer
+    task automatic restart(input int rate_word, input int held, input bit ramp_level);
+        @(negedge clk);
+        checking = 1'b1;
+        rst_n = 1'b0;
+        rate = 2'(rate_word);
+        hold_code = 8'(held);
+        ramp = ramp_level;
+        cycles(3);
+        trace_code.delete();
+        trace_steps.delete();
+        trace_position.delete();
+        rst_n = 1'b1;
+        cycles(2);
+    endtask
+
+    // trace analysis
+
+    // first entry after the walk where the profile leaves code 0
+    function automatic int profile_start();
+        for (int index = 0; index < trace_code.size(); index++)
+            if (trace_steps[index] > 0 && trace_code[index] != 0) return index;
+        return trace_code.size();
+    endfunction
+
+    // Each cycle's code sets the starving current I = 510 - c, the bias filter smooths the
+    // current, and the line delay is K / I_f. The first entry's code is taken as settled.
+    task automatic judge_period(input int first, input int last, input real range_ps, input bit walk);
+        real a;
+        real scale;
+        real filtered;
+        real previous;
+        real delay;
+        real change;
+        real largest;
+        int  level;
+        int  over;
+        a = $exp(-CYCLE_NS / FILTER_NS);
+        scale = range_ps * 510.0;
+        level = trace_code[first] < 0 ? 0 : trace_code[first];
+        filtered = 510.0 - level;
+        previous = scale / filtered;
+        largest = 0.0;
+        over = 0;
+        for (int index = first + 1; index < last; index++) begin
+            if (trace_code[index] >= 0) level = trace_code[index];
+            filtered = a * filtered + (1.0 - a) * (510.0 - level);
+            delay = scale / filtered;
+            change = delay - previous;
+            if (change < 0.0) change = -change;
+            previous = delay;
+            if (change > largest) largest = change;
+            if (change > PERIOD_BOUND_PS) over++;
+            if (report(PERIOD, change <= PERIOD_BOUND_PS))
+                $display("FAIL period change %.3f ps at code %0d, %s at %.1f ns range (bound %.1f ps)",
+                         change, level, walk ? "walk" : "profile", range_ps / 1000.0, PERIOD_BOUND_PS);
+        end
+        $display("period: %s at %.1f ns range from code %0d, %0d cycles, largest change %.3f ps, %0d over",
+                 walk ? "walk" : "profile", range_ps / 1000.0, trace_code[first], last - first - 1,
+                 largest, over);
+        if (walk && largest > walk_peak_ps) walk_peak_ps = largest;
+        if (!walk && largest > profile_peak_ps) profile_peak_ps = largest;
+    endtask
+
+    // the walk at the largest held range, and the 50 kHz profile at the trimmed range
+    task automatic judge_periods(input int rate_word, input int held);
+        int start;
+        start = profile_start();
+        if (held != 0 && start >= 2) judge_period(0, start, WALK_RANGE_PS, 1'b1);
+        if (rate_word == 0) begin
+            if (held != 0) start = start - 1;
+            else start = 0;
+            if (trace_code.size() - start >= 2)
+                judge_period(start, trace_code.size(), PROFILE_RANGE_PS, 1'b0);
+        end
+    endtask
+
+    // cases
+
+    // three whole periods from the vertex: span, saturation, step bound and period bound
+    task automatic whole_periods(input int rate_word, input int step_bound);
+        longint quarter;
+        int low;
+        int high;
+        int change;
+        quarter = quarter_cycles(rate_word);
+        restart(rate_word, 0, 1'b1);
+        cycles(int'(12 * quarter));
+
+        for (int period = 0; period < 3; period++) begin
+            low = 256;
+            high = -1;
+            for (int index = 0; index < trace_code.size(); index++) begin
+                if (trace_steps[index] > 4 * quarter * period
+                        && trace_steps[index] <= 4 * quarter * (period + 1)) begin
+                    if (trace_code[index] < low) low = trace_code[index];
+                    if (trace_code[index] > high) high = trace_code[index];
+                end
+            end
+            if (report(SPAN, low == 0))
+                $display("FAIL rate %0d, period %0d: lowest code %0d", rate_word, period, low);
+            if (report(SPAN, high == 255))
+                $display("FAIL rate %0d, period %0d: highest code %0d", rate_word, period, high);
+        end
+
+        for (int index = 0; index < trace_code.size(); index++) begin
+            if (report(RANGE, trace_position[index] >= 0 && trace_position[index] < TOP))
+                $display("FAIL rate %0d: unsaturated position %0d codes", rate_word,
+                         trace_position[index] >>> FRACTION);
+            if (index > 0) begin
+                change = trace_code[index] - trace_code[index - 1];
+                if (change < 0) change = -change;
+                if (report(STEP, trace_code[index] >= 0 && change <= step_bound))
+                    $display("FAIL rate %0d: step of %0d codes at code %0d (bound %0d)",
+                             rate_word, change, trace_code[index], step_bound);
+            end
+        end
+
+        judge_periods(rate_word, 0);
+    endtask
+
+    // ramp and hold_code toggled at seeded random cycles
+    task automatic random_toggles(input int rate_word, input int held, input bit ramp_level,
+                                  input int length, input int odds);
+        restart(rate_word, held, ramp_level);
+        repeat (length) begin
+            @(negedge clk);
+            if (random_below(odds) == 0) begin
+                ramp = !ramp;
+                ramp_toggles++;
+            end
+            if (random_below(odds) == 0) begin
+                hold_code = 8'(random_below(256));
+                hold_changes++;
+            end
+        end
+        judge_periods(rate_word, held);
+    endtask
+
+    // from a held code with ramp high: one code down every WALK_CYCLES cycles, then the profile
+    task automatic walk_from(input int held, input int rate_word);
+        int previous;
+        int since_change;
+        int steps;
+        int wrong;
+        int last;
+        restart(rate_word, held, 1'b1);
+        cycles(WALK_CYCLES * held + int'(4 * quarter_cycles(rate_word)));
+
+        previous = trace_code[0];
+        since_change = 0;
+        steps = 0;
+        wrong = 0;
+        last = 0;
+        for (int index = 1; index < trace_code.size() && trace_steps[index] <= 0; index++) begin
+            since_change++;
+            if (trace_code[index] != previous) begin
+                if (trace_code[index] != previous - 1 || since_change != WALK_CYCLES) wrong++;
+                since_change = 0;
+                steps++;
+                previous = trace_code[index];
+            end
+            last = index;
+        end
+        if (report(WALK, trace_code[0] == held && steps == held && wrong == 0 && trace_code[last] == 0))
+            $display("FAIL walk from %0d at rate %0d: %0d steps to code %0d, %0d off the %0d-cycle pace",
+                     held, rate_word, steps, trace_code[last], wrong, WALK_CYCLES);
+
+        judge_periods(rate_word, held);
+    endtask
+
+    // rate changed outside reset: the profile keeps the period of the rate read in reset
+    task automatic rate_ignored(input int read_rate, input int other_rate);
+        longint quarter;
+        longint period;
+        int top;
+        int bottom;
+        int repeats;
+        quarter = quarter_cycles(read_rate);
+        period = 4 * quarter;
+        restart(read_rate, 0, 1'b1);
+        for (int cycle = 0; cycle < 3 * period; cycle++) begin
+            @(negedge clk);
+            if (cycle % 29 == 3) begin
+                rate = 2'(other_rate);
+                rate_changes++;
+            end else if (cycle % 29 == 17) begin
+                rate = 2'(random_below(4));
+                rate_changes++;
+            end
+        end
+        rate = 2'(read_rate);
+
+        top = -1;
+        bottom = -1;
+        repeats = 0;
+        for (int index = 0; index < trace_code.size(); index++) begin
+            if (trace_steps[index] == 2 * quarter) top = trace_code[index];
+            if (trace_steps[index] == period) bottom = trace_code[index];
+            if (trace_steps[index] >= 1 && index + period < trace_code.size()) begin
+                repeats++;
+                if (report(RATE, trace_code[index + period] == trace_code[index]))
+                    $display("FAIL rate %0d read, %0d applied: code %0d, one period earlier %0d",
+                             read_rate, other_rate, trace_code[index + period], trace_code[index]);
+            end
+        end
+        if (report(RATE, top == 255 && bottom == 0 && repeats > 0))
+            $display("FAIL rate %0d read, %0d applied: code %0d at the upper vertex, %0d at the lower",
+                     read_rate, other_rate, top, bottom);
+
+        judge_periods(read_rate, 0);
+    endtask
+
+    // a run that stops early must not reach the summary
+    initial begin
+        repeat (WATCHDOG_CYCLES) @(posedge clk);
+        $fatal(1, "watchdog: the testbench did not finish within %0d cycles", WATCHDOG_CYCLES);
+    end
+
+    initial begin
+        int total;
+        for (int group = 0; group < GROUPS; group++) begin
+            checks[group] = 0;
+            failed[group] = 0;
+        end
+
+        // whole periods at every rate
+        whole_periods(0, 1);
+        whole_periods(1, 2);
+        whole_periods(2, 3);
+        whole_periods(3, 6);
+
+        // random ramp and hold_code toggles
+        random_toggles(0, 0, 1'b1, 6000, 20);
+        random_toggles(0, 60, 1'b0, 3000, 20);
+        random_toggles(3, 0, 1'b1, 3000, 12);
+        random_toggles(3, 45, 1'b1, 3000, 12);
+
+        // walks to the vertex
+        walk_from(255, 0);
+        walk_from(255, 3);
+        walk_from(1, 0);
+        walk_from(128, 2);
+        walk_from(200, 1);
+
+        // rate changes outside reset
+        rate_ignored(0, 3);
+        rate_ignored(3, 0);
+        rate_ignored(1, 2);
+        rate_ignored(2, 1);
+
+        @(negedge clk);
+        checking = 1'b0;
+
+        // every group ran, with several hundred toggles
+        for (int group = 0; group < COVERAGE; group++)
+            if (report(COVERAGE, checks[group] > 0))
+                $display("FAIL check group %0d never ran", group);
+        if (report(COVERAGE, ramp_toggles + hold_changes >= 500))
+            $display("FAIL only %0d ramp and %0d hold_code toggles", ramp_toggles, hold_changes);
+
+        total = 0;
+        for (int group = 0; group < GROUPS; group++) total += failed[group];
+
+        $display("model: %0d cycles compared, %0d failed", checks[MODEL], failed[MODEL]);
+        $display("span: %0d period extremes, %0d failed", checks[SPAN], failed[SPAN]);
+        $display("saturation: %0d positions, %0d outside the code range", checks[RANGE], failed[RANGE]);
+        $display("step bound: %0d cycles, %0d failed", checks[STEP], failed[STEP]);
+        $display("walk: %0d walks, %0d failed", checks[WALK], failed[WALK]);
+        $display("rate: %0d checks, %0d failed", checks[RATE], failed[RATE]);
+        $display("period bound: %0d cycles, %0d over %.1f ps", checks[PERIOD], failed[PERIOD],
+                 PERIOD_BOUND_PS);
+        $display("coverage: %0d checks, %0d failed", checks[COVERAGE], failed[COVERAGE]);
+        $display("toggles: %0d ramp, %0d hold_code, %0d rate", ramp_toggles, hold_changes, rate_changes);
+        $display("profile_period_ps = %.3f", profile_peak_ps);
+        $display("walk_period_ps = %.3f", walk_peak_ps);
+        $display("failures = %0d", total);
+        $display("modgen_tb finished");
+        $finish;
+    end
+
+endmodule

@@ -65,7 +65,8 @@ area of 60,959 um2.
 ## Use
 
 The project needs `signoff`, the sign-off command installed on the design machines, with
-ngspice 45, Icarus Verilog, KLayout and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run
+ngspice 45, Icarus Verilog, KLayout, Yosys, OpenROAD, OpenROAD-flow-scripts under
+`$FLOW_HOME` and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run
 whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed is on the pending list in `signoff/pending`.
 
@@ -99,6 +100,10 @@ simulates. Longer runs, each recorded in `doc/design_notes.rst`, are make target
 | `make review-steps` | the code stepped through 15 to 17, 63 to 65 and 126 to 130 at the 50 kHz slope |
 | `make review-steps-fine` | the same code steps on a 12.5 ps step (about 25 CPU minutes a window) |
 | `make layout-png` | the layout picture in `doc/` |
+| `make logic` | the generator's self-checking testbench and reset test under Icarus |
+| `make flow` | the generator through the kit's stock OpenROAD flow, timed at slow and fast |
+| `make model-long` | the model bench at three corners, then twenty modulation periods at each corner's parameters |
+| `make plots RUN="..."` | the datasheet's plots and figure table from a finished `make test` |
 
 ## Files
 
@@ -107,9 +112,10 @@ simulates. Longer runs, each recorded in `doc/design_notes.rst`, are make target
 | `cells/` | one block a file, hand-written SPICE on sg13_lv devices; `porspread_core.spice` connects them |
 | `layout/` | the delay line drawn from the kit's PCells, and the finger merge of its extraction |
 | `rtl/modgen.sv` | modulation generator; `modgen_cosim.sv` wraps it for ngspice's d_cosim |
-| `benches/` | testbenches: plain decks and the command benches of the trim, ramp, duty, jitter and supply rows |
-| `porspread/` | Python measurement code: edges, delays, duty, reversals, DNL and INL, trim, jitter estimate |
+| `flow/` | the generator's configuration and constraints for the stock OpenROAD flow |
+| `benches/` | testbenches: plain decks and the command benches of the trim, ramp, duty, jitter, supply, DAC, model, logic and flow rows |
+| `porspread/` | Python measurement code (edges, delays, duty, reversals, DNL and INL, trim, jitter estimate), the model of delay against code and its spectrum, and the generator's Python twin |
 | `signoff/` | the locked limits, the macro's and the drawn line's configurations, and the pending list |
 | `review/` | the configuration and benches of the review and crossed-corner runs, outside CI |
-| `tests/` | pytest tests of the measurement code, the generator's smoke test, and the planted faults |
-| `doc/` | design notes, the design review table, the layout picture, and `results_table.py`, which writes the results table above from a signoff report |
+| `tests/` | pytest tests of the measurement code and the model, the generator's testbenches, and the planted faults |
+| `doc/` | the datasheet with its plots, design notes, the design review table, and `results_table.py`, which writes the results table above and the datasheet's from a signoff report |
