@@ -685,6 +685,18 @@ CI time
   The planted DAC fault reran ``dac_headroom`` in 59 s, and the line's own configuration
   took under a minute.
 
+  The CI run of commit e185b18 (the same conditions) added the model, logic and flow
+  benches and the planted model and logic faults, and took 3,051 s, 51 minutes. The spec
+  rows took 2,255 s and the three faults 753 s, most of it the model fault's three model
+  runs. Every figure that both runs have agrees. The new benches' CPU minutes were: model
+  24.4 for three runs (longest 9.5), flow 3.7 (two threads), logic under 0.1. The
+  others were within 10 % of the table above (ramp 71.6, trim 69.3, dac 35.7, duty 40.6,
+  jitter 28.5, supply 7.8, pmos_ratio 3.3), 285 CPU minutes in all. The planted faults
+  were caught as follows: ``walk_counter_off_by_one`` by ``logic_bench`` (15,673
+  failures), ``cascode_gate_on_vbp`` by ``dac_headroom`` (-56.7 mV) and
+  ``core_code_bits_crossed`` by ``model_agreement`` (28.1 to 29.4 % at the three
+  corners).
+
 The ramp bench on the extracted line
   In that CI run (extracted line, 90 settling cycles) the held stretch repeats within
   0.0220 ps at slow and 0.0036 ps at fast, but within 0.4388 ps at tt, which we have not
@@ -809,9 +821,36 @@ Filter lag from the DAC current
 Long spectrum
   ``make model-long`` runs the model bench at the three corners and then twenty
   modulation periods at each corner's parameters, at its own range and at 4.0, 5.0 and
-  6.0 ns (``review/model_long.py``). At tt's parameters (model bench run above) it gave
-  8.426 dB at the die's 4.932 ns, 7.778 dB at 4.0 ns, 8.469 dB at 5.0 ns and 9.020 dB at
-  6.0 ns, with the peak detector at 2.99, 2.51, 3.03 and 3.46 dB.
+  6.0 ns (``review/model_long.py``). Its second step, run on the model bench runs of the
+  table above (working tree of commit e185b18), gave:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner
+       - Range (ns)
+       - Reduction (dB)
+       - Peak detector (dB)
+       - Largest period change (ps)
+     * - tt
+       - 4.932 (own), 4.0, 5.0, 6.0
+       - 8.426, 7.778, 8.469, 9.020
+       - 2.992, 2.508, 3.025, 3.455
+       - 9.679, 7.851, 9.814, 11.776
+     * - slow
+       - 4.763 (own), 4.0, 5.0, 6.0
+       - 8.315, 7.774, 8.464, 9.015
+       - 2.907, 2.506, 3.020, 3.451
+       - 9.305, 7.814, 9.767, 11.721
+     * - fast
+       - 5.733 (own), 4.0, 5.0, 6.0
+       - 8.885, 7.779, 8.469, 9.020
+       - 3.352, 2.509, 3.025, 3.455
+       - 11.314, 7.894, 9.868, 11.841
+
+  The corner's own range is the held range at its supply and temperature (fast is at
+  1.32 V and 85 C), so the fast die spreads deeper than ±0.1 % and its periods move by up
+  to 11.3 ps. Twenty periods read within 0.01 dB of the bench's two.
 
 Generator bench and flow
 ------------------------

@@ -183,7 +183,8 @@ stands in ``signoff/pending``.
      - serious
      - Supply is a 30-cycle run at 500 kHz with the 50 kHz run as ``make supply-long``;
        the ramp's rising half runs at 500 kHz.
-     - The timed CI runs (49 minutes on commit 50e515d, 37 minutes on commit e469f25)
+     - The timed CI runs (49 minutes on commit 50e515d, 37 minutes on commit e469f25,
+       51 minutes on commit e185b18 with every planted fault)
        and the tables of CPU minutes in ``doc/design_notes.rst``.
    * - R21
      - A held deck that reads edges in its first microsecond without settled filter start
