@@ -108,8 +108,9 @@ The spread depth is the line's delay range, D(255) - D(0), which must be 5.0 ns 
 
 1. Hold the code at 0 and at 255 with word 8 and read the delay of the third and fourth
    rising edges after the bias has settled. Their difference is R8.
-2. Predict w* = round(32 × 5.0 ns / R8 - 24).
-3. Measure the range at w* and its two neighbours, and keep the word nearest 5.0 ns.
+2. Predict w* = round(32 × 5.0 ns / R8 - 24), limited to 0 to 15.
+3. Measure the range at w* and its two neighbours, and keep the measured word (word 8
+   included) nearest 5.0 ns.
 
 The step between words is 1/(24 + w) of the range, so the trimmed range is within 2.1 %
 of 5.0 ns. With the word held, the range stays within 20 % of 5.0 ns over supply and

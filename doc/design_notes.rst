@@ -416,7 +416,10 @@ Start-up with iref late (``make review-startup``)
   drifted by 0.008 % over the last 50 us. The line's delay follows iout through the
   reciprocal law, so the output delay is within about 1 % of its trimmed value about
   300 us after iref arrives. The run used the line bias as it stood before the copy
-  device and filters were doubled; the slow pole is the mirror's.
+  device and filters were doubled; the slow pole is the mirror's. Run again on the line
+  as it is now (halved PMOS devices, extracted, commit eb5e42b), it gave the same
+  figures: no mid-rail time on any output-stage node, no clk_out edge, and iout of
+  113.96 uA settled within 1 % after 303 us.
 
 Walk from code 255 (``make review-walk``)
   Reset at hold code 255 with ramp high, 90 cycles of settling under reset, then 100

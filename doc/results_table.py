@@ -64,6 +64,23 @@ def rows(report, specs, benches, drawn):
         where = source(specs[item["name"]], benches, drawn)
         yield item["name"], verdict, where, item["text"].replace("|", "/")
 
+    # stretch rows gate nothing, so signoff keeps only their worst figure
+    for name, spec in specs.items():
+        if not spec.get("stretch"):
+            continue
+        value = report["figures"].get(f"spec.{name}")
+        if value is None:
+            yield name, "stretch, not run", source(spec, benches, drawn), "no figure"
+            continue
+        bounds = []
+        if "min" in spec:
+            bounds.append(f"at least {spec['min']:g}")
+        if "max" in spec:
+            bounds.append(f"at most {spec['max']:g}")
+        met = spec.get("min", value) <= value <= spec.get("max", value)
+        text = f"{value:g} {spec.get('unit', '')} ({', '.join(bounds)}), worst of its runs"
+        yield name, "stretch, " + ("met" if met else "missed"), source(spec, benches, drawn), text
+
 
 def rst(report, run, table):
     lines = [

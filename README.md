@@ -54,6 +54,8 @@ Figures of the CI run of commit e185b18 (clean clone, .ci/run, 2026-12-20), with
 | `jitter_bias_budget` | pass | extracted delay_line; other blocks schematic | 1.3521 ps (at most 1.8) at slow code=255 temp=85 |
 | `pmos_ratio_skew` | pass | extracted delay_line; other blocks schematic | 14.04 ps (at most 20) at slow code=255 scale=0.9; 2 values from 2.17 to 14.04 |
 | `pmos_ratio_duty` | pass | extracted delay_line; other blocks schematic | 49.857 % (at least 49, at most 51) at slow code=255 scale=0.9; 2 values from 49.857 to 49.976 |
+| `jitter_stretch` | stretch, missed | extracted delay_line; other blocks schematic | 2.4605 ps (at most 1.5), worst of its runs |
+| `emi_reduction_stretch` | stretch, missed | model, with parameters from the core's runs (extracted delay_line) | 7.772 dB (at least 8), worst of its runs |
 
 Verdict of that run: SIGNOFF OPEN (only SIGNOFF PASS is signed off; every row marked pending is listed with its reason in `signoff/pending`).
 <!-- /RESULTS -->
