@@ -87,7 +87,10 @@ Operation
 While rst_n is low the generator shows hold_code on the DAC, so the line holds a fixed
 delay, and reads rate. After rst_n rises and ramp is high, the generator starts its profile
 at the lower vertex (code 0). If hold_code was not 0, it first walks the code down to 0 at
-one code every 7 cycles, which keeps every period within 0.1 % of the input's. At 50 kHz the
+one code every 7 cycles. Through the bias filter that keeps every period within 0.1 % of
+the input's in the generator's reference model (7.78 ps at a 6.0 ns range, ``logic``
+bench), but single periods of the walk reached 0.125 % on the extracted line (``make
+review-walk``, tt, open finding W1 in ``doc/design_review.rst``). At 50 kHz the
 code then moves by at most one LSB a cycle and spans exactly 0 to 255 in each half period.
 Dropping ramp freezes the code and both accumulators, and raising it again continues the
 profile from where it stopped. rate is read only in reset, because changing it mid-profile
@@ -122,8 +125,8 @@ Start-up
 clk_out stays at a rail while the line is idle or has no bias, so it never toggles at
 mid-rail. The DAC's gate filter is the slowest pole of the bias, and the output delay is
 within about 1 % of its trimmed value about 300 us after iref arrives (``make
-review-startup``, schematic, tt). The line's own filter settles in about 1 us after the
-clock starts.
+review-startup``, tt, extracted line, recorded in ``doc/design_notes.rst``). The line's
+own filter settles in about 1 us after the clock starts.
 
 Spectrum
 --------

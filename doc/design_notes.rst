@@ -423,9 +423,36 @@ Start-up with iref late (``make review-startup``)
 
 Walk from code 255 (``make review-walk``)
   Reset at hold code 255 with ramp high, 90 cycles of settling under reset, then 100
-  cycles of the walk to code 241 at one code every 7 cycles, on a 50 ps fixed step. The
-  largest period error was 0.079 % and the mean -0.042 %, against 0.001 % while held, so
-  every period stayed within the 0.1 % spread.
+  cycles of the walk to code 241 at one code every 7 cycles, at trim word 8. On the line
+  before its PMOS devices were halved, on a 50 ps largest step, the largest period error
+  was 0.079 % and the mean -0.042 %, against 0.001 % while held.
+
+  Run again on the line as it is now (extracted, commit 3f2041f) with the same stepping,
+  the held periods alone moved by 0.0665 %, so that stepping could not resolve the walk.
+  The run now takes the ramp bench's stepping (100 ps fixed step, error control off,
+  reltol 1e-4, code changes on the grid, marker), and the held periods repeat within
+  0.0032 %. The walk then reads a largest period error of 0.125 % (a falling edge, 0.112 %
+  rising) and a mean of -0.042 %, so single periods leave the ±0.1 % spread by up to
+  2.5 ps. The schematic line reads 0.108 %.
+
+  The walk does not move the delay evenly. Taken over each 7-cycle code window, the rising
+  delay of the schematic run fell by 17 to 59 ps, in a pattern that repeats every three codes, and the skew
+  between falling and rising delay, -14.6 ps while held (schematic), swung between -17.5
+  and +16.8 ps with the same period of about 21 cycles. The logic bench's reference model
+  (one filter, 6.0 ns) gives 7.78 ps for the same walk. Two causes were looked at and did
+  not explain it:
+
+  1. The PMOS gate lags the DAC current by 9 to 14 % more than the NMOS gate (``model``
+     bench AC runs). A schematic walk with the PMOS filter resistor cut from 3.0 to
+     2.3 kohm read 0.114 % against 0.108 % and the same skew swing.
+  2. Static unevenness of the code steps. Held delays at codes 243 to 255 (schematic,
+     word 8, adaptive step) rose by 26 to 50 ps a code with no pattern of three, within
+     the adaptive step's noise.
+
+  We suspect that the input clock's edges couple into the line while its internal edges
+  slide past them as the delay shrinks, which would give a ripple in delay that only a
+  moving delay shows. This has not been shown. The finding stays open as W1 in
+  ``doc/design_review.rst`` and is printed from ``signoff/pending``.
 
 Codes stepped at the 50 kHz slope (``make review-steps``)
   The code pins were stepped through the standard-cell buffers at the 50 kHz profile's

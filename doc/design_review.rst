@@ -3,8 +3,8 @@ Design review findings
 
 The plan was reviewed before any circuit existed, and a second reading of the plan
 added one more case (S1). The first landing of the whole macro was reviewed in turn
-(R17 to R29), the crossed corners added C1, our own jitter runs added P1, and the
-generator's reference model added M1. Each
+(R17 to R29), the crossed corners added C1, our own jitter runs added P1, the
+generator's reference model added M1, and the repeated walk run added W1. Each
 serious finding has a test or a run
 in the project. Where that test is not built yet it says so here, and the missing part
 stands in ``signoff/pending``.
@@ -67,9 +67,9 @@ stands in ``signoff/pending``.
        hold_code toggled at seeded random cycles, reset at 1, 128, 200 and 255 with ramp
        high, and a reference model that turns every cycle's code into a period change
        through the reciprocal law and the bias filter, at most 10 ps a cycle (walk from
-       255 at 6.0 ns: 7.78 ps). ``make review-walk`` runs 100 cycles of the walk from 255
-       on transistors (largest period error 0.079 %, recorded in ``doc/design_notes.rst``).
-       The planted fault ``walk_counter_off_by_one`` must fail ``logic_bench``.
+       255 at 6.0 ns: 7.78 ps). The planted fault ``walk_counter_off_by_one`` must fail
+       ``logic_bench``. ``make review-walk`` runs 100 cycles of the walk from 255 on
+       transistors, which reads 0.125 % on the extracted line (W1, open).
    * - R6
      - A rate change at the inflection, or a quarter period of 62.5 cycles, wraps the code.
      - serious
@@ -277,6 +277,17 @@ stands in ``signoff/pending``.
      - ``logic`` bench: ``profile_period_ps`` 9.953 ps at 138 ns; the ``model`` bench
        prints the profile's largest period change at each corner's own time constant
        (``profile_period_ps``, 9.77 to 9.87 ps).
+   * - W1
+     - On transistors the walk from code 255 moves single periods by up to 0.125 %
+       (extracted line) and 0.108 % (schematic), against the 0.1 % spread and the
+       reference model's 7.78 ps. The delay falls unevenly over the code steps, and the
+       rise and fall skew swings by ±17 ps, both with a period of about three codes.
+     - minor
+     - Not found. A matched PMOS filter lag and static step unevenness were ruled out;
+       coupling of the input clock's edges into the sliding line is suspected and not
+       shown.
+     - ``make review-walk`` (recorded in ``doc/design_notes.rst``); open, and printed
+       from ``signoff/pending``.
    * - S1
      - By the plan's own formula the line alone gives about 3.1 ps at slow, 85 C, code
        255 (100 fF a node, Vov 0.25 V, 96 uA), and 3.7 ps with the biases and buffers,

@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from porspread import macro, spice  # noqa: E402
 
 WORD = 8
-FIXED_STEP = "50p"
+FIXED_STEP = "100p"
 RAMP_NS = 15.0
 RELEASE_NS = 900.0       # settles at code 255 under reset first
 WALK_CYCLES = 100
@@ -21,10 +21,11 @@ SPREAD_PCT = 0.1
 def main():
     folder = spice.signoff_setting("dir")
     vdd = float(spice.signoff_setting("vdd"))
-    start = macro.running_start(folder, WORD, 255, max_step=FIXED_STEP)
+    # the ramp bench's stepping; with error control on, held periods moved by 6.7 ps
+    start = macro.running_start(folder, WORD, 255, max_step=FIXED_STEP, fixed=True)
     saves = [f"v(code{k})" for k in range(8)]
     deck = macro.ramp_deck(WORD, STOP_NS, 0, 255, RELEASE_NS, [RAMP_NS], saves,
-                           start=start, max_step=FIXED_STEP)
+                           start=start, max_step=FIXED_STEP, fixed=True)
     spice.run(deck, "walk", folder)
     table = spice.read_table(Path(folder) / "edges.txt", ["time"] + saves)
     found = macro.read_edges(folder, vdd)
