@@ -449,10 +449,10 @@ Walk from code 255 (``make review-walk``)
      word 8, adaptive step) rose by 26 to 50 ps a code with no pattern of three, within
      the adaptive step's noise.
 
-  We suspect that the input clock's edges couple into the line while its internal edges
-  slide past them as the delay shrinks, which would give a ripple in delay that only a
-  moving delay shows. This has not been shown. The finding stays open as W1 in
-  ``doc/design_review.rst`` and is printed from ``signoff/pending``.
+  A ripple of delay against code that held delays keep would have shown in that scan as a
+  pattern of three codes of about ±20 ps, so the effect appears only while the code moves.
+  Its cause has not been found. The finding stays open as W1 in ``doc/design_review.rst``
+  and is printed from ``signoff/pending``.
 
 Codes stepped at the 50 kHz slope (``make review-steps``)
   The code pins were stepped through the standard-cell buffers at the 50 kHz profile's
@@ -726,6 +726,10 @@ CI time
   failures), ``cascode_gate_on_vbp`` by ``dac_headroom`` (-56.7 mV) and
   ``core_code_bits_crossed`` by ``model_agreement`` (28.1 to 29.4 % at the three
   corners).
+
+  The CI run of commit 2883a20, with only documents, the walk's review script and the
+  pending list changed, took 2,796 s, 47 minutes (spec rows 1,929 s, faults 813 s, 247
+  CPU minutes of benches), and repeated every figure and every caught fault.
 
 The ramp bench on the extracted line
   In that CI run (extracted line, 90 settling cycles) the held stretch repeats within

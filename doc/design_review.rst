@@ -184,7 +184,7 @@ stands in ``signoff/pending``.
      - Supply is a 30-cycle run at 500 kHz with the 50 kHz run as ``make supply-long``;
        the ramp's rising half runs at 500 kHz.
      - The timed CI runs (49 minutes on commit 50e515d, 37 minutes on commit e469f25,
-       51 minutes on commit e185b18 with every planted fault)
+       51 and 47 minutes on commits e185b18 and 2883a20 with every planted fault)
        and the tables of CPU minutes in ``doc/design_notes.rst``.
    * - R21
      - A held deck that reads edges in its first microsecond without settled filter start
@@ -283,9 +283,8 @@ stands in ``signoff/pending``.
        reference model's 7.78 ps. The delay falls unevenly over the code steps, and the
        rise and fall skew swings by ±17 ps, both with a period of about three codes.
      - minor
-     - Not found. A matched PMOS filter lag and static step unevenness were ruled out;
-       coupling of the input clock's edges into the sliding line is suspected and not
-       shown.
+     - Not found. A matched PMOS filter lag and a static unevenness of the code steps
+       were ruled out, so the effect appears only while the code moves.
      - ``make review-walk`` (recorded in ``doc/design_notes.rst``); open, and printed
        from ``signoff/pending``.
    * - S1
