@@ -451,7 +451,11 @@ Walk from code 255 (``make review-walk``)
 
   A ripple of delay against code that held delays keep would have shown in that scan as a
   pattern of three codes of about ±20 ps, so the effect appears only while the code moves.
-  Its cause has not been found. The finding stays open as W1 in ``doc/design_review.rst``
+  A third schematic walk saved iout and both starving gates. Their means over each cycle
+  move smoothly, nstarve by +16 to +49 uV a cycle and pstarve by -18 to -66 uV, with only
+  the 7-cycle staircase of the code steps and no pattern of three. The uneven delay
+  therefore comes from the line's own response to a moving bias, not from the bias. Its
+  cause has not been found. The finding stays open as W1 in ``doc/design_review.rst``
   and is printed from ``signoff/pending``.
 
 Codes stepped at the 50 kHz slope (``make review-steps``)

@@ -284,7 +284,8 @@ stands in ``signoff/pending``.
        rise and fall skew swings by ±17 ps, both with a period of about three codes.
      - minor
      - Not found. A matched PMOS filter lag and a static unevenness of the code steps
-       were ruled out, so the effect appears only while the code moves.
+       were ruled out, and the starving gates move smoothly during the walk, so the
+       effect is the line's own response to a moving bias.
      - ``make review-walk`` (recorded in ``doc/design_notes.rst``); open, and printed
        from ``signoff/pending``.
    * - S1
