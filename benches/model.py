@@ -24,16 +24,8 @@ def filter_deck(word, code):
     """AC run of the line with static clock inputs, a small current at iout beside the DAC's."""
     saves = " ".join(f"vm(xline.{gate})" for gate in FILTER_GATES)
     return f"""porspread line bias filter
-.include {spice.signoff_setting('header')}
-.include {spice.signoff_setting('netlist')}
-Vvdd vdd 0 {{vdd}}
-Iref iref 0 10u
-{macro.bit_sources('trim', word, 4, '{vdd}')}
-{macro.bit_sources('code', code, 8, '{vdd}')}
-xmirror iref trim0 trim1 trim2 trim3 vbp vbc vdd 0 ref_mirror
-xdac code0 code1 code2 code3 code4 code5 code6 code7 vbp vbc iout idump vdd 0 dac
+{dac.bias_blocks(word, code)}
 Istep 0 iout dc 0 ac 1
-xline 0 vdd iout idump dp dn vdd 0 delay_line
 .control
 set num_threads=1
 set wr_singlescale

@@ -28,6 +28,24 @@ def word_lines(prefix, value, bits):
                      for k in range(bits))
 
 
+def bias_blocks(word, code, output="iout"):
+    """Mirror, DAC and the line as the DAC's load, static, on the corner's models.
+
+    The DAC drives `output`, which a bench ties to the line's iout through a probe or
+    leaves as iout itself.
+    """
+    return f"""\
+.include {spice.signoff_setting('header')}
+.include {spice.signoff_setting('netlist')}
+Vvdd vdd 0 {{vdd}}
+Iref iref 0 10u
+{macro.bit_sources('trim', word, 4, '{vdd}')}
+{macro.bit_sources('code', code, 8, '{vdd}')}
+xmirror iref trim0 trim1 trim2 trim3 vbp vbc vdd 0 ref_mirror
+xdac code0 code1 code2 code3 code4 code5 code6 code7 vbp vbc {output} idump vdd 0 dac
+xline 0 vdd iout idump dp dn vdd 0 delay_line"""
+
+
 def deck(word=8, with_headroom=True):
     points = "\n".join(f"{word_lines('code', code, 8)}\nop\nlet current = i(viout)\n"
                        f"echo \"point {code} $&current\"" for code in POINTS)
@@ -41,16 +59,8 @@ def deck(word=8, with_headroom=True):
                              f"echo \"condition {headroom_word} {code}\"\n{probes}"
                              for headroom_word in (0, 15) for code in (0, 255))
     return f"""porspread DAC transfer and headroom
-.include {spice.signoff_setting('header')}
-.include {spice.signoff_setting('netlist')}
-Vvdd vdd 0 {{vdd}}
-Iref iref 0 10u
-{macro.bit_sources('trim', word, 4, '{vdd}')}
-{macro.bit_sources('code', 0, 8, '{vdd}')}
-xmirror iref trim0 trim1 trim2 trim3 vbp vbc vdd 0 ref_mirror
-xdac code0 code1 code2 code3 code4 code5 code6 code7 vbp vbc iout_dac idump vdd 0 dac
+{bias_blocks(word, 0, 'iout_dac')}
 Viout iout_dac iout 0
-xline 0 vdd iout idump dp dn vdd 0 delay_line
 .control
 set num_threads=1
 op
