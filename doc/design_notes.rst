@@ -733,7 +733,9 @@ CI time
 
   The CI run of commit 2883a20, with only documents, the walk's review script and the
   pending list changed, took 2,796 s, 47 minutes (spec rows 1,929 s, faults 813 s, 247
-  CPU minutes of benches), and repeated every figure and every caught fault.
+  CPU minutes of benches), and repeated every figure and every caught fault. So did the
+  CI run of commit d872541 (one netlist of the bias blocks shared by the DAC and filter
+  decks), in 2,829 s.
 
 The ramp bench on the extracted line
   In that CI run (extracted line, 90 settling cycles) the held stretch repeats within
