@@ -13,8 +13,6 @@ from porspread import dac, macro, model, spice  # noqa: E402
 
 FIT_CODES = (0, 128, 255)
 COMPARE_CODES = (48, 96, 160, 208)
-# the smallest range that the held row allows
-EMI_RANGE = 4.0e-9
 TRIMMED_RANGE = 5.0e-9
 FILTER_GATES = ("nstarve", "pstarve")
 FILTER_CODES = (0, 128, 255)
@@ -80,17 +78,15 @@ def main():
     fit_error = model.agreement_pct(corner, FIT_CODES, [held[code] for code in FIT_CODES])
 
     # spectrum at the smallest allowed range, and at the corner's own for information
-    worst = corner.with_range(EMI_RANGE)
+    worst = corner.with_range(model.EMI_RANGE)
     rising, falling = model.profile_edges(worst)
     reduction = model.reduction_db(rising, falling)
     peak = model.peak_detector_db(rising, falling)
     own = model.reduction_db(*model.profile_edges(corner))
     period_change = model.largest_period_change(model.profile_delays(corner.with_range(TRIMMED_RANGE)))
 
-    record = {"word": word, "vdd": vdd, "temp": temp, "current": current.tolist(),
-              "fixed_delay": corner.fixed_delay, "charge": corner.charge, "tau": corner.tau,
+    record = {"word": word, "vdd": vdd, "temp": temp, **corner.record(),
               "tau_gates": {f"{gate}_c{code}": tau for (gate, code), tau in taus.items()},
-              "jitter": corner.jitter,
               "held": {str(code): delay for code, delay in held.items()}}
     (Path(folder) / "model.json").write_text(json.dumps(record, indent=1))
 

@@ -13,18 +13,15 @@ import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from porspread import edges, model, spice  # noqa: E402
+from porspread import edges, macro, model  # noqa: E402
 
 CORNERS = ("tt", "slow", "fast")
-EMI_RANGE = 4.0e-9
 
 
 def corner_record(spec, corner):
     path = spec / "model" / corner / "model.json"
     record = json.loads(path.read_text())
-    fitted = model.Corner(np.array(record["current"]), record["fixed_delay"], record["charge"],
-                          record["tau"], record["jitter"])
-    return record, fitted
+    return record, model.Corner.from_record(record)
 
 
 def delay_against_code(spec, out, source):
@@ -48,13 +45,11 @@ def delay_against_code(spec, out, source):
 
 def spectrum(spec, out, source):
     _, fitted = corner_record(spec, "tt")
-    scaled = fitted.with_range(EMI_RANGE)
+    scaled = fitted.with_range(model.EMI_RANGE)
     rising, falling = model.profile_edges(scaled)
     offsets, amplitudes = model.harmonic_lines(rising, falling)
     centres = model.centres(2e6, 2e3)
-    near = np.abs(offsets) < 3e6
-    power = np.abs(amplitudes[near]) ** 2
-    reading = model.rbw_response(centres[:, None] - offsets[near][None, :]) @ power
+    reading = model.average_reading(offsets, amplitudes, centres)
     unmodulated = model.rbw_response(centres)
 
     figure, axes = plt.subplots(figsize=(6, 4))
@@ -73,11 +68,7 @@ def spectrum(spec, out, source):
 
 
 def ramp_delay(spec, out, source):
-    folder = spec / "ramp" / "tt"
-    level = 1.2
-    table = spice.read_table(folder / "edges_ramp.txt", ["time", "v(clk_in)", "v(clk_out)"])
-    found = {pin: edges.crossings(table["time"], table[f"v({pin})"], level / 2)
-             for pin in ("clk_in", "clk_out")}
+    found = macro.read_edges(spec / "ramp" / "tt", 1.2, "edges_ramp.txt")
     rises = found["clk_in"][0]
     delays = edges.paired_delays(rises, found["clk_out"][0])
 

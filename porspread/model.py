@@ -19,6 +19,8 @@ HARMONIC = 5
 RBW_HZ = 100e3
 MODULATION_CYCLES = 2000
 CODES = 256
+# the smallest full-code range that the held row allows, where the EMI figure is taken
+EMI_RANGE = 4.0e-9
 
 # Each edge gets the jitter bench's largest estimate, 3.0045 ps at fast, 85 C, 1.32 V and
 # full code (extracted line, CI run of commit e469f25). Benches share no results, so it is
@@ -47,6 +49,17 @@ class Corner:
     def with_range(self, delay_range):
         """The same corner with the reciprocal term scaled to another full-code range."""
         return replace(self, charge=self.charge * delay_range / self.delay_range)
+
+    def record(self):
+        """The parameters as plain numbers, for a bench's JSON record."""
+        return {"current": self.current.tolist(), "fixed_delay": self.fixed_delay,
+                "charge": self.charge, "tau": self.tau, "jitter": self.jitter}
+
+    @classmethod
+    def from_record(cls, record):
+        """A corner from a record written by `record`, extra keys ignored."""
+        return cls(np.array(record["current"]), record["fixed_delay"], record["charge"],
+                   record["tau"], record["jitter"])
 
 
 def fit(current, codes, delays, tau, jitter=EDGE_JITTER):
@@ -164,13 +177,18 @@ def centres(span, step):
     return np.arange(-span, span + step / 2, step)
 
 
+def average_reading(offsets, amplitudes, points, rbw=RBW_HZ):
+    """Average power in the resolution bandwidth at each centre of `points`, relative to the
+    unmodulated clock."""
+    near = np.abs(offsets) <= np.max(np.abs(points)) + 5 * rbw
+    power = np.abs(amplitudes[near]) ** 2
+    return rbw_response(points[:, None] - offsets[near][None, :], rbw) @ power
+
+
 def average_peak(offsets, amplitudes, rbw=RBW_HZ, span=2e6, step=1e3):
     """Largest average power in the resolution bandwidth, over centres within `span` of the
     harmonic, relative to the unmodulated clock."""
-    near = np.abs(offsets) <= span + 5 * rbw
-    power = np.abs(amplitudes[near]) ** 2
-    reading = rbw_response(centres(span, step)[:, None] - offsets[near][None, :], rbw) @ power
-    return float(np.max(reading))
+    return float(np.max(average_reading(offsets, amplitudes, centres(span, step), rbw)))
 
 
 def peak_detector(offsets, amplitudes, rbw=RBW_HZ, span=2e6, step=10e3):

@@ -5,19 +5,12 @@ import json
 import sys
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from porspread import model  # noqa: E402
 
 PERIODS = 20
-RANGES = (4.0e-9, 5.0e-9, 6.0e-9)
-
-
-def corner_from(record):
-    return model.Corner(np.array(record["current"]), record["fixed_delay"], record["charge"],
-                        record["tau"], record["jitter"])
+RANGES = (model.EMI_RANGE, 5.0e-9, 6.0e-9)
 
 
 def main():
@@ -28,7 +21,7 @@ def main():
     print("| corner | range (ns) | reduction (dB) | peak detector (dB) | largest period change (ps) |")
     print("|---|---|---|---|---|")
     for path in arguments.records:
-        corner = corner_from(json.loads(path.read_text()))
+        corner = model.Corner.from_record(json.loads(path.read_text()))
         name = path.parent.name
         for delay_range in (corner.delay_range,) + RANGES:
             scaled = corner.with_range(delay_range)

@@ -117,3 +117,11 @@ def test_jitter_is_seeded():
     again = model.edge_times(delays, 3e-12, seed=4)
     assert np.array_equal(first[0], again[0]) and np.array_equal(first[1], again[1])
     assert np.std(first[0] - delays - np.arange(CYCLES) * model.PERIOD) == pytest.approx(3e-12, rel=0.1)
+
+
+def test_record_round_trip():
+    corner = plan_corner(5e-9)
+    again = model.Corner.from_record({**corner.record(), "word": 7})
+    assert np.array_equal(again.current, corner.current)
+    assert (again.fixed_delay, again.charge, again.tau, again.jitter) == (
+        corner.fixed_delay, corner.charge, corner.tau, corner.jitter)
