@@ -112,6 +112,11 @@ review-startup: deps rtl
 review-walk: deps rtl
 	signoff sim review/review.toml walk --corner tt --out $(REVIEW)/walk -j 1
 
+# the walk on a 12.5 ps step, start values taken at that step
+.PHONY: review-walk-fine
+review-walk-fine: deps rtl
+	signoff sim review/review.toml walk --corner tt --at step_ps=12.5 --out $(REVIEW)/walk_fine -j 1
+
 review-steps: deps rtl
 	signoff sim review/review.toml steps --corner tt --at window=0,1,2 --out $(REVIEW)/steps -j 3
 

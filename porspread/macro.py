@@ -248,6 +248,23 @@ def step_ps(max_step):
         raise ValueError(f"step {max_step!r} is not a number of fs, ps or ns") from error
 
 
+def step_setting(default_ps, spans_ps):
+    """The fixed time step that a run sets as step_ps, or `default_ps`, written as '50p'.
+
+    Code changes, clock edges and pin edges must fall on the grid, so the step has to
+    divide every span in `spans_ps` exactly.
+    """
+    text = os.environ.get("SIGNOFF_STEP_PS", str(default_ps))
+    try:
+        step = float(text)
+    except ValueError as error:
+        raise ValueError(f"step_ps {text!r} is not a number") from error
+    for span in spans_ps:
+        if not (step > 0 and abs(span / step - round(span / step)) < 1e-9):
+            raise ValueError(f"a {text} ps step does not divide {span:g} ps")
+    return f"{step:g}p"
+
+
 def aligned_logic_delay(max_step):
     """Generator delay that puts every code change on a whole number of fixed steps.
 

@@ -5,7 +5,6 @@ the code cycle by cycle as the generator would at 50 kHz, and counts delays of e
 polarity that fall by more than 0.1 ps.
 """
 
-import os
 import resource
 import sys
 from pathlib import Path
@@ -26,23 +25,6 @@ AFTER_CYCLES = 12
 CHANGE_NS = 1.5
 EDGE_NS = 0.08
 TOLERANCE = 0.1e-12
-
-
-def fixed_step():
-    """The fixed time step in ps, STEP_PS unless the run sets step_ps.
-
-    The code changes and the clock period must fall on the grid, so the step has to divide
-    both 1.5 ns and 10 ns exactly.
-    """
-    text = os.environ.get("SIGNOFF_STEP_PS", str(STEP_PS))
-    try:
-        step = float(text)
-    except ValueError as error:
-        raise ValueError(f"step_ps {text!r} is not a number") from error
-    for span_ps in (CHANGE_NS * 1e3, macro.PERIOD * 1e12):
-        if not (step > 0 and abs(span_ps / step - round(span_ps / step)) < 1e-9):
-            raise ValueError(f"a {text} ps step does not divide {span_ps:g} ps")
-    return f"{step:g}p"
 
 
 def profile(first, last):
@@ -146,7 +128,8 @@ def main():
     folder = spice.signoff_setting("dir")
     vdd = float(spice.signoff_setting("vdd"))
     window = int(float(spice.signoff_setting("window")))
-    step = fixed_step()
+    # code changes and the clock period fall on the grid
+    step = macro.step_setting(STEP_PS, (CHANGE_NS * 1e3, macro.PERIOD * 1e12))
     first, last = WINDOWS[window]
     codes = profile(first, last)
     stop_ns = SETTLE_NS + (len(codes) + AFTER_CYCLES) * 10.0
