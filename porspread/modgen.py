@@ -10,7 +10,8 @@ def codes(rate, cycles, hold_code=0):
     """Codes after reset is released with ramp high, one a clock cycle.
 
     The first code is the one the generator shows on the first clock edge after its
-    two-stage reset synchroniser lets it run.
+    two-stage reset synchroniser lets it run. ramp's own synchroniser is cleared with the
+    reset and fills on the same edges, so ramp held high through reset takes no extra cycle.
     """
     quarter_length = QUARTER[rate]
     step = STEP_BASE * (500 // quarter_length) ** 2
@@ -32,10 +33,14 @@ def codes(rate, cycles, hold_code=0):
                 settled = code == 0
             else:
                 walk_count += 1
+        elif quarter == 3 and phase >= quarter_length - 1:
+            # lower vertex, loaded rather than summed
+            position = slope = phase = quarter = 0
+            code = 0
         else:
             position += slope
             slope += step if quarter in (0, 3) else -step
-            if phase == quarter_length - 1:
+            if phase >= quarter_length - 1:
                 phase = 0
                 quarter = (quarter + 1) % 4
             else:

@@ -3,7 +3,9 @@
 // triangle of slope step, and the second integrates it, so the output frequency follows
 // a triangle of quarter period N cycles. Reset loads hold_code and reads rate; after
 // reset with ramp high the code walks to 0 at one code every 7 cycles and then the profile
-// starts at its lower vertex. Dropping ramp freezes everything.
+// starts at its lower vertex. ramp passes a two-flop synchroniser, and dropping it freezes
+// everything. Every return to the lower vertex reloads the start state, so an upset of the
+// profile lasts one period at most.
 `timescale 1ns / 1ps
 
 module modgen (
@@ -24,6 +26,8 @@ module modgen (
 
     logic [1:0]  reset_sync;
     logic        running;
+    logic [1:0]  ramp_sync;
+    logic        ramping;
     logic [1:0]  rate_held;
     logic [8:0]  quarter_length;
     logic [22:0] step;
@@ -32,16 +36,26 @@ module modgen (
     logic signed [23:0] slope;
     logic signed [30:0] position;
     logic signed [30:0] position_next;
+    logic        quarter_done;
+    logic        vertex;
     logic        settled;
     logic [2:0]  walk_count;
     logic [7:0]  code_held;
 
-    // reset released on the clock
+    // Reset is released on the clock, and ramp, which is asynchronous, passes two flops
+    // cleared with the same reset. Both pipes fill on the same edges, so ramp held high
+    // through reset starts the profile on the first running edge, as without the flops.
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) reset_sync <= 2'b00;
-        else        reset_sync <= {reset_sync[0], 1'b1};
+        if (!rst_n) begin
+            reset_sync <= 2'b00;
+            ramp_sync  <= 2'b00;
+        end else begin
+            reset_sync <= {reset_sync[0], 1'b1};
+            ramp_sync  <= {ramp_sync[0], ramp};
+        end
     end
     assign running = reset_sync[1];
+    assign ramping = ramp_sync[1];
 
     // quarter period and slope step, s = STEP_BASE * (500 / N)^2
     always_comb begin
@@ -55,6 +69,11 @@ module modgen (
 
     assign position_next = position + 31'(slope);
 
+    // Last step of a quarter, and of the period at the lower vertex. The compare is >= so
+    // that a phase count upset past the quarter's end still ends the quarter.
+    assign quarter_done = phase_count >= quarter_length - 9'd1;
+    assign vertex = quarter_done && quarter == 2'd3;
+
     always_ff @(posedge clk) begin
         if (!running) begin
             rate_held   <= rate;
@@ -65,7 +84,7 @@ module modgen (
             position    <= '0;
             phase_count <= '0;
             quarter     <= 2'd0;
-        end else if (ramp && !settled) begin
+        end else if (ramping && !settled) begin
             // walk to the vertex outside the profile
             if (walk_count == 3'(WALK_CYCLES - 1)) begin
                 walk_count <= 3'd0;
@@ -74,13 +93,22 @@ module modgen (
             end else begin
                 walk_count <= walk_count + 3'd1;
             end
-        end else if (ramp) begin
+        end else if (ramping && vertex) begin
+            // A healthy profile sums to exactly these values here. We load them instead, so
+            // an upset of the slope, position or counters ends at this vertex rather than
+            // staying in the slope for good.
+            position    <= '0;
+            slope       <= '0;
+            phase_count <= '0;
+            quarter     <= 2'd0;
+            code_held   <= 8'd0;
+        end else if (ramping) begin
             // profile: quarters 0 and 3 raise the slope, 1 and 2 lower it
             position <= position_next;
             if (quarter == 2'd0 || quarter == 2'd3) slope <= slope + 24'(step);
             else                                    slope <= slope - 24'(step);
 
-            if (phase_count == quarter_length - 9'd1) begin
+            if (quarter_done) begin
                 phase_count <= '0;
                 quarter     <= quarter + 2'd1;
             end else begin

@@ -4,6 +4,7 @@
 module modgen_smoke;
 
     localparam int WALK_CYCLES = 7;
+    localparam int RAMP_LATENCY = 2;
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b0;
@@ -95,7 +96,9 @@ module modgen_smoke;
                         held, steps, code, wrong_pace, WALK_CYCLES, wrong_step));
     endtask
 
-    // dropping ramp freezes the profile, and pins other than ramp are ignored outside reset
+    // ramp acts two edges late both when dropped and when raised, so the frozen run still
+    // follows the unfrozen one with the freeze cut out. Pins other than ramp are ignored
+    // outside reset.
     task automatic run_freeze();
         localparam int LENGTH = 400;
         localparam int FREEZE_AT = 130;
@@ -122,13 +125,19 @@ module modgen_smoke;
                 ramp = 1'b0;
                 rate = 2'd0;
                 hold_code = 8'd200;
+                repeat (RAMP_LATENCY) begin
+                    @(posedge clk);
+                    #1;
+                    index++;
+                    if (code !== reference[index]) mismatches++;
+                end
                 frozen = code;
-                repeat (FREEZE_CYCLES) begin
+                for (int cycle = 0; cycle < FREEZE_CYCLES; cycle++) begin
+                    if (cycle == FREEZE_CYCLES - RAMP_LATENCY) ramp = 1'b1;
                     @(posedge clk);
                     #1;
                     if (code !== frozen) moved++;
                 end
-                ramp = 1'b1;
             end
             @(posedge clk);
             #1;

@@ -19,6 +19,12 @@ module modgen_tb;
     localparam real WALK_RANGE_PS = 6000.0;
     localparam real PERIOD_BOUND_PS = 10.0;
 
+    // ramp synchronizer, and ramp changes placed this close to a rising edge
+    localparam int  RAMP_LATENCY = 2;
+    localparam real EDGE_MARGIN_NS = 0.1;
+    localparam int  EDGE_WINDOW = 6;
+    localparam int  EDGE_PAUSE = 4;
+
     localparam int unsigned SEED = 32'h2f6b_91c3;
     localparam int WATCHDOG_CYCLES = 200000;
     localparam int REPORTED = 5;
@@ -31,8 +37,10 @@ module modgen_tb;
     localparam int WALK = 4;
     localparam int RATE = 5;
     localparam int PERIOD = 6;
-    localparam int COVERAGE = 7;
-    localparam int GROUPS = 8;
+    localparam int UPSET = 7;
+    localparam int LATENCY = 8;
+    localparam int COVERAGE = 9;
+    localparam int GROUPS = 10;
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b0;
@@ -53,8 +61,9 @@ module modgen_tb;
     real profile_peak_ps = 0.0;
     real walk_peak_ps = 0.0;
 
-    // model state: release synchronizer, pins read in reset, ramp-high cycles since release
+    // model state: release and ramp synchronizers, pins read in reset, ramp-high cycles since release
     int     model_sync = 0;
+    bit [1:0] model_ramp_sync = 2'b00;
     int     model_hold = 0;
     int     model_rate = 0;
     longint model_ramp_cycles = 0;
@@ -64,6 +73,12 @@ module modgen_tb;
     int     trace_code [$];
     longint trace_steps [$];
     longint trace_position [$];
+
+    // upset window, from the injected cycle to the next lower vertex
+    bit     upset_open = 1'b0;
+    longint upset_from = 0;
+    longint upset_until = 0;
+    int     departures = 0;
 
     int unsigned random_state = SEED;
 
@@ -135,29 +150,41 @@ module modgen_tb;
         return saturate(profile_position(model_rate, model_steps()));
     endfunction
 
-    // The model reads the pins at the rising edge, where they have been stable since the
-    // falling edge, and the comparison waits 2 ns for the generator's outputs to settle.
-    // hold_code and rate are still read on the two edges after rst_n rises, because the
-    // generator releases its reset through a two-stage synchronizer.
+    // The model reads the pins at the rising edge, and the comparison waits 2 ns for the
+    // generator's outputs to settle. hold_code and rate are still read on the two edges
+    // after rst_n rises, because the generator releases its reset through a two-stage
+    // synchronizer. ramp passes two more stages, cleared in reset, so a step follows the
+    // ramp level read two edges earlier.
     always @(posedge clk) begin
         if (rst_n !== 1'b1) begin
             model_sync = 0;
-        end else if (model_sync < 2) begin
-            model_hold = int'(hold_code);
-            model_rate = int'(rate);
-            model_ramp_cycles = 0;
-            model_sync++;
-        end else if (ramp) begin
-            model_ramp_cycles++;
+            model_ramp_sync = 2'b00;
+        end else begin
+            if (model_sync < 2) begin
+                model_hold = int'(hold_code);
+                model_rate = int'(rate);
+                model_ramp_cycles = 0;
+                model_sync++;
+            end else if (model_ramp_sync[1]) begin
+                model_ramp_cycles++;
+            end
+            model_ramp_sync = {model_ramp_sync[0], ramp === 1'b1};
         end
         #2 check_cycle();
     end
+
+    function automatic bit in_upset();
+        return upset_open && model_running() && model_steps() > upset_from
+               && model_steps() < upset_until;
+    endfunction
 
     task automatic check_cycle();
         int expected;
         if (!checking) return;
         expected = expected_code();
-        if (report(MODEL, code === 8'(expected)))
+        if (in_upset()) begin
+            if (code !== 8'(expected)) departures++;
+        end else if (report(MODEL, code === 8'(expected)))
             $display("FAIL at %0d ns: code %0d, model %0d (hold %0d, rate %0d, %0d ramp cycles)",
                      $time, code, expected, model_hold, model_rate, model_ramp_cycles);
         if (model_running()) begin
@@ -386,6 +413,112 @@ module modgen_tb;
         judge_periods(read_rate, 0);
     endtask
 
+    // One bit of the slope register is flipped from the testbench for one cycle. The code
+    // must leave the model before the next lower vertex, which shows that the upset took,
+    // and follow the model exactly from that vertex on.
+    task automatic slope_upset(input int rate_word, input int at_step, input int bit_index);
+        longint period;
+        int     model_failures;
+        period = 4 * quarter_cycles(rate_word);
+        restart(rate_word, 0, 1'b1);
+        cycles(at_step);
+
+        model_failures = failed[MODEL];
+        upset_from = at_step;
+        upset_until = (at_step / period + 1) * period;
+        departures = 0;
+        upset_open = 1'b1;
+        dut.slope = dut.slope ^ (24'sd1 <<< bit_index);
+        cycles(int'(upset_until - at_step + 2 * period));
+        upset_open = 1'b0;
+
+        $display("slope upset: bit %0d at rate %0d, step %0d: %0d cycles off the model up to the vertex at step %0d",
+                 bit_index, rate_word, at_step, departures, upset_until);
+        if (report(UPSET, departures > 0))
+            $display("FAIL upset of slope bit %0d at rate %0d, step %0d: the code never left the model",
+                     bit_index, rate_word, at_step);
+        if (report(UPSET, failed[MODEL] == model_failures))
+            $display("FAIL upset of slope bit %0d at rate %0d, step %0d: %0d cycles off the model outside the upset",
+                     bit_index, rate_word, at_step, failed[MODEL] - model_failures);
+    endtask
+
+    // ramp is set to the new level EDGE_MARGIN_NS before or after rising edge N, starting
+    // from the falling edge before N, and EDGE_WINDOW edges are watched. The codes must
+    // follow the profile with the change acting at edge N + 2 when placed before and N + 3
+    // when placed after, and at no other edge.
+    task automatic ramp_near_edge(input int rate_word, input bit level, input bit after_edge);
+        longint first;
+        int     profile [EDGE_WINDOW + 1];
+        int     seen [EDGE_WINDOW];
+        int     matched;
+        int     acting;
+        int     wanted;
+        bit     discriminates;
+        bit     same;
+        longint taken;
+        string  codes;
+        string  verdict;
+
+        first = model_steps();
+        discriminates = first >= 0;
+        for (int index = 0; index <= EDGE_WINDOW; index++)
+            profile[index] = saturate(profile_position(rate_word, first + index));
+        for (int index = 1; index < EDGE_WINDOW; index++)
+            if ((profile[index + 1] - profile[index]) * (profile[1] - profile[0]) <= 0)
+                discriminates = 1'b0;
+
+        if (!after_edge) #(CYCLE_NS / 2.0 - EDGE_MARGIN_NS) ramp = level;
+        for (int edge_index = 0; edge_index < EDGE_WINDOW; edge_index++) begin
+            @(posedge clk);
+            if (after_edge && edge_index == 0) #(EDGE_MARGIN_NS) ramp = level;
+            #1 seen[edge_index] = $isunknown(code) ? -1 : int'(code);
+        end
+        ramp_toggles++;
+
+        matched = 0;
+        acting = -1;
+        for (int latency = 0; latency < EDGE_WINDOW; latency++) begin
+            same = 1'b1;
+            for (int edge_index = 0; edge_index < EDGE_WINDOW; edge_index++) begin
+                if (level) taken = edge_index + 1 - latency < 0 ? 0 : edge_index + 1 - latency;
+                else       taken = edge_index + 1 < latency ? edge_index + 1 : latency;
+                if (seen[edge_index] != profile[taken]) same = 1'b0;
+            end
+            if (same) begin
+                matched++;
+                acting = latency;
+            end
+        end
+        wanted = after_edge ? RAMP_LATENCY + 1 : RAMP_LATENCY;
+        codes = "";
+        for (int edge_index = 0; edge_index < EDGE_WINDOW; edge_index++)
+            codes = {codes, $sformatf(" %0d", seen[edge_index])};
+        verdict = "no single edge";
+        if (matched == 1) verdict = $sformatf("N + %0d", acting);
+
+        if (report(LATENCY, discriminates))
+            $display("FAIL ramp %s at rate %0d, step %0d: the profile does not tell the edges apart",
+                     level ? "raised" : "dropped", rate_word, first);
+        if (report(LATENCY, matched == 1 && acting == wanted))
+            $display("FAIL ramp %s %.1f ns %s edge N at rate %0d, step %0d: acts at %s (wanted N + %0d), codes%s",
+                     level ? "raised" : "dropped", EDGE_MARGIN_NS, after_edge ? "after" : "before",
+                     rate_word, first, verdict, wanted, codes);
+    endtask
+
+    // both placements, dropping and raising, then the model over a whole period
+    task automatic ramp_edges(input int rate_word, input int at_step);
+        restart(rate_word, 0, 1'b1);
+        cycles(at_step);
+        ramp_near_edge(rate_word, 1'b0, 1'b0);
+        cycles(EDGE_PAUSE);
+        ramp_near_edge(rate_word, 1'b1, 1'b1);
+        cycles(EDGE_PAUSE);
+        ramp_near_edge(rate_word, 1'b0, 1'b1);
+        cycles(EDGE_PAUSE);
+        ramp_near_edge(rate_word, 1'b1, 1'b0);
+        cycles(int'(4 * quarter_cycles(rate_word)));
+    endtask
+
     // a run that stops early must not reach the summary
     initial begin
         repeat (WATCHDOG_CYCLES) @(posedge clk);
@@ -424,6 +557,17 @@ module modgen_tb;
         rate_ignored(1, 2);
         rate_ignored(2, 1);
 
+        // ramp changed close to a clock edge
+        ramp_edges(3, 20);
+        ramp_edges(3, 120);
+        ramp_edges(2, 50);
+
+        // single-cycle upsets of the slope
+        slope_upset(0, 700, 12);
+        slope_upset(0, 1850, 23);
+        slope_upset(3, 30, 20);
+        slope_upset(1, 400, 11);
+
         @(negedge clk);
         checking = 1'b0;
 
@@ -445,6 +589,8 @@ module modgen_tb;
         $display("rate: %0d checks, %0d failed", checks[RATE], failed[RATE]);
         $display("period bound: %0d cycles, %0d over %.1f ps", checks[PERIOD], failed[PERIOD],
                  PERIOD_BOUND_PS);
+        $display("upset: %0d checks, %0d failed", checks[UPSET], failed[UPSET]);
+        $display("ramp latency: %0d checks, %0d failed", checks[LATENCY], failed[LATENCY]);
         $display("coverage: %0d checks, %0d failed", checks[COVERAGE], failed[COVERAGE]);
         $display("toggles: %0d ramp, %0d hold_code, %0d rate", ramp_toggles, hold_changes, rate_changes);
         $display("profile_period_ps = %.3f", profile_peak_ps);
