@@ -51,7 +51,7 @@ Ports
    * - ramp
      - in
      - vddd
-     - 1 modulates, 0 freezes the code where it is
+     - 1 modulates, 0 freezes the code where it is (asynchronous, synchronised by two flops)
    * - hold_code[7:0]
      - in
      - vddd
@@ -86,16 +86,31 @@ Operation
 
 While rst_n is low the generator shows hold_code on the DAC, so the line holds a fixed
 delay, and reads rate. After rst_n rises and ramp is high, the generator starts its profile
-at the lower vertex (code 0). If hold_code was not 0, it first walks the code down to 0 at
-one code every 7 cycles. Through the bias filter that keeps every period within 0.1 % of
-the input's in the generator's reference model (7.78 ps at a 6.0 ns range, ``logic``
-bench), but single periods of the walk reached 0.125 % on the extracted line (``make
-review-walk``, tt, open finding W1 in ``doc/design_review.rst``). At 50 kHz the
-code then moves by at most one LSB a cycle and spans exactly 0 to 255 in each half period.
-Dropping ramp freezes the code and both accumulators, and raising it again continues the
-profile from where it stopped. rate is read only in reset, because changing it mid-profile
-would break the parabola. The three faster rates exist for testing (the ramp bench uses
-500 kHz).
+at the lower vertex (code 0), taking its first step on the third rising clock edge. If
+hold_code was not 0, it first walks the code down to 0 at one code every 7 cycles. Through
+the bias filter that keeps every period within 0.1 % of the input's in the generator's
+reference model (7.78 ps at a 6.0 ns range, ``logic`` bench), but single periods of the
+walk reached 0.125 % on the extracted line (``make review-walk``, tt, open finding W1 in
+``doc/design_review.rst``). At 50 kHz the code then moves by at most one LSB a cycle and
+spans exactly 0 to 255 in each half period. Dropping ramp freezes the code and both
+accumulators, and raising it again continues the profile from where it stopped. rate is
+read only in reset, because changing it mid-profile would break the parabola. The three
+faster rates exist for testing (the ramp bench uses 500 kHz).
+
+ramp may change at any time, because it passes a two-flop synchroniser before any logic
+sees it. A change made ahead of rising edge N takes effect at edge N + 2, and one made
+just after edge N at edge N + 3. For example, ramp dropped 0.1 ns before edge N still
+lets edges N and N + 1 step the code, and edge N + 2 is the first to hold it. The
+synchroniser is cleared with rst_n and fills on the same edges as the reset's own, so
+ramp held high through reset costs no extra cycle at release.
+
+At every lower vertex the generator loads its slope, position, phase counter and quarter
+with their start values (all 0) instead of summing them. A healthy profile reaches exactly
+these values there, so the codes are the same as without the load. The load matters after
+an upset of that state, such as a flipped slope bit, which would otherwise stay in the
+slope for good and make the code drift off the profile until it clips. With the load the
+profile is back on its reference from the next lower vertex, at most one period (20 us at
+50 kHz) later. The ``logic`` bench checks this by flipping one slope bit for one cycle.
 
 The line's bias filter smooths each code step. Its lag from the DAC current to the
 starving gates is 138 to 201 ns over corners and codes 0, 128 and 255 (``model`` bench
