@@ -25,20 +25,29 @@ RELEASE_NS = 25.0
 # 0.1 %.
 FIXED_STEP = "100p"
 
-# settle at code 0, then the held stretch, each of its edges out of the line before ramp rises
-SETTLE_NS = 900.0
+# Settle at code 0, then the held stretch, each of its edges out of the line before ramp
+# rises. From the refined start values the delay still creeps by about 0.2 ps with the
+# filter's time constant, so the stretch needs about 50 cycles to repeat within 0.01 ps.
+SETTLE_NS = 500.0
 HELD_EDGES = 9
 HELD_END_NS = SETTLE_NS + HELD_EDGES * PERIOD_NS
 RAISE_NS = HELD_END_NS + 5.0
 DROP_NS = RAISE_NS + HALF_PERIOD * PERIOD_NS
+# ramp passes the generator's two-flop synchroniser, so the code follows it two cycles late
+SYNC_NS = 2 * PERIOD_NS
 
 # At 500 kHz the bias lags the top vertex by about 15 % of the swing and settles with a
 # tail of about 300 ns. After 1.1 us the top reads 1.3 ps short at tt and 2.7 ps at slow
 # against a reading after 1.5 us.
 HOLD_NS = 1100.0
-TOP_NS = DROP_NS + HOLD_NS
+TOP_NS = DROP_NS + SYNC_NS + HOLD_NS
 TOP_EDGES = 8
 STOP_NS = TOP_NS + TOP_EDGES * PERIOD_NS + 15.0
+
+# The stretch held at 255 starts with the code pins at 255 in the operating point, so only
+# the first few edges move; after 10 cycles they sit within 0.2 ps. It serves the range,
+# not the repeat row, so it settles that long only.
+TOP_SETTLE_NS = 100.0
 
 # The swing is compared with the range at the trim word on the bench's own step, because
 # the step moves the range itself by up to 0.8 %. The held stretch at code 0 gives D(0); a
@@ -94,14 +103,15 @@ def generator_run(folder, name, word, hold_code, stop_ns, ramp_edges_ns, vdd):
     return table, found
 
 
-def held_stretch(folder, word, code, vdd):
-    """Rising delays of the stretch held at `code` from reset, settled as in the ramp run."""
-    table, found = generator_run(folder, f"held_c{code}", word, code, HELD_END_NS + 15.0, [], vdd)
+def held_stretch(folder, word, code, vdd, settle_ns):
+    """Rising delays of the stretch held at `code` from reset after `settle_ns`."""
+    end_ns = settle_ns + HELD_EDGES * PERIOD_NS
+    table, found = generator_run(folder, f"held_c{code}", word, code, end_ns + 15.0, [], vdd)
     if code_at_end(table, vdd) != code:
         raise spice.SimulationError(f"the held run ended at code {code_at_end(table, vdd)}, not {code}")
     rises = found["clk_in"][0]
     rising = edges.paired_delays(rises, found["clk_out"][0])
-    held = rising[launched(rises, rising.size, SETTLE_NS, HELD_END_NS)]
+    held = rising[launched(rises, rising.size, settle_ns, end_ns)]
     if held.size != HELD_EDGES:
         raise spice.SimulationError(f"{held.size} edges in the stretch held at code {code}")
     return held
@@ -121,13 +131,13 @@ def ramp_run(folder, word, vdd):
         raise spice.SimulationError("too few edges in the held stretches")
 
     # edges launched while the code rises, each polarity against itself
-    rising_half = rising[launched(rises, rising.size, RAISE_NS, DROP_NS)]
-    falling_half = falling[launched(falls, falling.size, RAISE_NS, DROP_NS)]
+    rising_half = rising[launched(rises, rising.size, RAISE_NS + SYNC_NS, DROP_NS + SYNC_NS)]
+    falling_half = falling[launched(falls, falling.size, RAISE_NS + SYNC_NS, DROP_NS + SYNC_NS)]
     reversals = (edges.reversals(rising_half, REVERSAL_TOLERANCE)
                  + edges.reversals(falling_half, REVERSAL_TOLERANCE))
 
     # whole cycles of the rising half against the last held cycle
-    cycles = (int(np.ceil(RAISE_NS / PERIOD_NS)), int(DROP_NS // PERIOD_NS) - 1)
+    cycles = (int(np.ceil((RAISE_NS + SYNC_NS) / PERIOD_NS)), int((DROP_NS + SYNC_NS) // PERIOD_NS) - 1)
     moved = moved_cycles(table["time"], int(HELD_END_NS // PERIOD_NS) - 1, *cycles)
 
     return {
@@ -156,7 +166,7 @@ def main():
     print(f"swing_ns = {swing:.4f}")
     print(f"trim_search_range_ns = {ranges[word]:.4f}")
     if (vdd, temp) == (TRIM_VDD, TRIM_TEMP):
-        top_held = held_stretch(folder, word, 255, vdd)
+        top_held = held_stretch(folder, word, 255, vdd, TOP_SETTLE_NS)
         held_range = float(np.mean(top_held)) * 1e9 - figures["held_ns"]
         print(f"trim_range_ns = {held_range:.4f}")
         print(f"trim_error_pct = {abs(100 * (swing - held_range) / held_range):.3f}")

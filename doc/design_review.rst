@@ -162,8 +162,7 @@ stands in ``signoff/pending``.
      - serious
      - The loop is replaced by a plain long-channel PMOS copy of iout (twice the bias
        diode). Duty and skew hold at three corners and three codes without it, so no
-       feedback amplifier remains and ``bias_loop_phase_margin`` stands pending with that
-       reason.
+       feedback amplifier remains, and the loop's stability row was retired (R30).
      - ``duty`` bench, rows ``duty_cycle`` and ``duty_skew``; rows ``pmos_ratio_skew``
        and ``pmos_ratio_duty``.
    * - R19
@@ -220,9 +219,8 @@ stands in ``signoff/pending``.
    * - R26
      - The locked loop-stability row has no source once the loop goes.
      - serious
-     - The loop is gone; ``bias_loop_phase_margin`` stands in ``signoff/pending`` with
-       the reason that no feedback amplifier remains.
-     - ``signoff/pending``.
+     - The loop is gone. The row stood in ``signoff/pending`` until it was retired (R30).
+     - ``signoff lock`` and ``signoff/pending``.
    * - R27
      - An output stage that reacts to one side first turns an off-centre crossing into
        duty error.
@@ -305,3 +303,25 @@ stands in ``signoff/pending``.
        (line term against the plan's 1.8 ps) and ``jitter_bias_budget`` (bias terms against
        1.8 ps), each in ``signoff/pending`` with its figure; ``supply`` bench (rows
        ``supply_current`` and ``supply_each_corner``) for the current that a fix would add.
+   * - R30
+     - The locked loop-stability row had no loop to judge, so it stood in
+       ``signoff/pending`` with no source and would have held every release.
+     - minor
+     - The row is retired from the locked limits, and its pending row is gone.
+     - ``signoff lock`` (PASS) and ``signoff/pending``.
+   * - R34
+     - ``ramp`` was sampled straight into the profile logic, and slope and position were
+       cleared only in reset. A change caught at the sampling edge could add one slope
+       step, after which the position climbs about 2 LSB a period and clips at 255
+       within about 2.5 ms.
+     - serious
+     - ``ramp`` passes a two-flop synchroniser cleared with the reset, and slope,
+       position, phase counter, quarter and code are loaded with their lower-vertex
+       values at every lower vertex, so an upset lasts one modulation period at most.
+       A ramp change now acts two clock edges later; ramp held high through reset
+       takes no extra cycle.
+     - ``logic`` bench (row ``logic_bench``): four single-cycle slope-bit flips at
+       three rates, each of which must leave the reference model and match it again
+       exactly from the next lower vertex, and ramp changes 0.1 ns either side of an
+       edge, which must act at exactly edge N + 2 or N + 3. Without the vertex load the
+       bench counts 10,206 failures, with a one-flop synchroniser 3,763.

@@ -81,14 +81,25 @@ def core_instance():
 FILTERED_GATES = ("xcore.xline.nstarve", "xcore.xline.pstarve")
 
 
-def held_deck(word, code, cycles, vdd=None, temp=None, start=None, max_step=MAX_STEP, fixed=False):
+# a kick run's whole first point, kept for the held run's starting guess
+OPERATING_POINT = "operating_point.raw"
+
+
+def held_deck(word, code, cycles, vdd=None, temp=None, start=None, max_step=MAX_STEP, fixed=False,
+              guess=None, keep_point=False):
     """Deck of the core at a held code and trim word, writing clk_in, clk_out and the gates.
 
     `start` maps filtered gate nodes to the voltages they begin the transient at,
     `max_step` is the largest time step and `fixed` turns truncation-error control off.
+    `guess` maps nodes to nodeset values for the operating point, and `keep_point` saves
+    every node and writes the run to OPERATING_POINT for such a guess.
     """
     initial = "\n".join(f".ic v({node})={value:.6f}" for node, value in (start or {}).items())
+    nodesets = "\n".join(f".nodeset v({node})={value:.9g}" for node, value in (guess or {}).items()
+                          if node not in (start or {}))
     gates = " ".join(f"v({node})" for node in FILTERED_GATES)
+    saves = "all" if keep_point else f"v(clk_in) v(clk_out) {gates}"
+    keep = f"set filetype=ascii\nwrite {OPERATING_POINT}\n" if keep_point else ""
     return f"""porspread core at a held code
 {header()}
 {conditions(vdd, temp)}
@@ -96,8 +107,9 @@ def held_deck(word, code, cycles, vdd=None, temp=None, start=None, max_step=MAX_
 {bit_sources('code', code, 8, '{vddd}')}
 {core_instance()}
 {initial}
+{nodesets}
 {transient_options(fixed)}
-.save v(clk_in) v(clk_out) {gates}
+.save {saves}
 .tran {max_step} {cycles * PERIOD * 1e9:.1f}n 0 {max_step}
 .control
 set num_threads=1
@@ -106,10 +118,28 @@ set wr_vecnames
 option numdgt=12
 run
 wrdata edges.txt v(clk_in) v(clk_out) {gates}
-echo run done
+{keep}echo run done
 .endc
 .end
 """
+
+
+def operating_point(folder):
+    """Node voltages at the first point of the kick run just written, the file removed.
+
+    The kick run starts from the same circuit as the held run that follows, so these make
+    a nodeset on which the held run's operating point converges at once instead of by
+    gmin stepping (about 750 Newton iterations, a fifth of a held run's CPU time).
+    """
+    path = Path(folder) / OPERATING_POINT
+    point = spice.first_point(path)
+    path.unlink()
+    # a device's internal nodes (name#gp and the like) take no nodeset
+    nodes = {name[2:-1]: value for name, value in point.items()
+             if name.startswith("v(") and name.endswith(")") and "#" not in name}
+    if not nodes:
+        raise spice.SimulationError(f"{path} holds no node voltages")
+    return nodes
 
 
 def settled_start(folder, word, code, vdd=None, temp=None):
@@ -171,8 +201,10 @@ def held_delay(folder, word, code, vdd=None, temp=None):
 
 def run_held(folder, word, code, vdd, temp):
     level = vdd if vdd is not None else float(spice.signoff_setting("vdd"))
-    start = settled_start(folder, word, code, vdd, temp)
-    spice.run(held_deck(word, code, 5, vdd, temp, start), f"held_w{word}_c{code}", folder)
+    spice.run(held_deck(word, code, 2, vdd, temp, keep_point=True), f"kick_w{word}_c{code}", folder)
+    start = kick_start(folder)
+    guess = operating_point(folder)
+    spice.run(held_deck(word, code, 5, vdd, temp, start, guess=guess), f"held_w{word}_c{code}", folder)
     delays = read_delays(folder, level)
     if delays.size < 4:
         raise spice.SimulationError(f"only {delays.size} output edges at word {word}, code {code}")
@@ -186,16 +218,11 @@ def delay_range(folder, word, vdd=None, temp=None):
 
 
 def trim_search(folder, vdd=1.2, temp=27):
-    """The production trim: range at word 8, predicted word and neighbours, nearest 5.0 ns.
+    """The production trim (trim.search) on held ranges of the core.
 
     Returns (chosen word, dict of word to range in ns).
     """
-    ranges = {trim.START_WORD: delay_range(folder, trim.START_WORD, vdd, temp) * 1e9}
-    predicted = trim.predict_word(ranges[trim.START_WORD])
-    for word in trim.candidates(predicted):
-        if word not in ranges:
-            ranges[word] = delay_range(folder, word, vdd, temp) * 1e9
-    return trim.choose(ranges), ranges
+    return trim.search(lambda word: delay_range(folder, word, vdd, temp) * 1e9)
 
 
 def gate_means(folder, name, start_ns, stop_ns):
@@ -219,15 +246,17 @@ def running_start(folder, word, code, vdd=None, temp=None, cycles=3, max_step=MA
     settled_start but averaged over whole cycles. A second run from those start values
     measures what is left of the kick, and the returned values remove it as well. Each
     run lasts `cycles` cycles and the averages skip the first. The runs take the same
-    stepping as the deck the values are for, because the kick depends on it.
+    stepping as the deck the values are for, because the kick depends on it. A third run
+    moved the values by tens of microvolts either way without settling them better.
     """
     window = (PERIOD * 1e9, cycles * PERIOD * 1e9)
-    spice.run(held_deck(word, code, cycles, vdd, temp, max_step=max_step, fixed=fixed),
+    spice.run(held_deck(word, code, cycles, vdd, temp, max_step=max_step, fixed=fixed, keep_point=True),
               f"kick_w{word}_c{code}", folder)
     running, resting = gate_means(folder, "edges.txt", *window)
     start = {node: resting[node] - (running[node] - resting[node]) for node in FILTERED_GATES}
+    guess = operating_point(folder)
 
-    spice.run(held_deck(word, code, cycles, vdd, temp, start, max_step, fixed),
+    spice.run(held_deck(word, code, cycles, vdd, temp, start, max_step, fixed, guess),
               f"kick_check_w{word}_c{code}", folder)
     running, _ = gate_means(folder, "edges.txt", *window)
     return {node: start[node] - (running[node] - resting[node]) for node in FILTERED_GATES}
@@ -301,6 +330,9 @@ def generator(rate, hold_code, release_ns, ramp_edges_ns, logic_delay_ps=LOGIC_D
     return f"""{bit_sources('hold', hold_code, 8, level)}
 {bit_sources('rate', rate, 2, level)}
 Vrst_n rst_n 0 pwl(0 0 {release_ns}n 0 {release_ns + 0.1:.1f}n {level})
+* The generator's outputs come up only after time zero, so without these the operating
+* point would see code 0 and a run held at 255 would settle from it for a microsecond.
+{chr(10).join(f".ic v(code{k})={level if (hold_code >> k) & 1 else 0}" for k in range(8))}
 Vramp ramp 0 pwl({' '.join(ramp_points)})
 
 * generator: the first pin of each d_cosim vector is its most significant bit

@@ -139,6 +139,49 @@ def read_table(path, names):
     return table
 
 
+def first_point(path):
+    """Every variable of an ASCII rawfile at its first point, as a dict of name to value.
+
+    ngspice writes a transient's operating point as the first point, so this gives a
+    later deck of the same circuit its starting guess. A missing file, a header that
+    does not match its values or a complex rawfile raises SimulationError.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"{path} was not written")
+    names = []
+    count = None
+    with path.open() as raw:
+        for line in raw:
+            if line.startswith("Flags:") and "complex" in line:
+                raise SimulationError(f"{path} holds complex values")
+            if line.startswith("No. Variables:"):
+                count = int(line.split(":")[1])
+            if line.startswith("Variables:"):
+                break
+        else:
+            raise SimulationError(f"{path} has no variable list")
+        if count is None:
+            raise SimulationError(f"{path} does not give its number of variables")
+        for _ in range(count):
+            fields = raw.readline().split()
+            if len(fields) < 3:
+                raise SimulationError(f"{path}: the variable list ends early")
+            names.append(fields[1])
+        if raw.readline().strip() != "Values:":
+            raise SimulationError(f"{path}: no values follow the variable list")
+        values = []
+        for index in range(count):
+            fields = raw.readline().split()
+            if len(fields) != (2 if index == 0 else 1):
+                raise SimulationError(f"{path}: the first point is incomplete")
+            try:
+                values.append(float(fields[-1]))
+            except ValueError as error:
+                raise SimulationError(f"{path}: {error}") from error
+    return dict(zip(names, values))
+
+
 def measured(log, name):
     """Value of a '.meas' or 'print' result `name = value` in an ngspice log."""
     found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)", log, re.M)

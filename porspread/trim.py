@@ -22,6 +22,34 @@ def candidates(predicted):
     return [w for w in (predicted - 1, predicted, predicted + 1) if w in WORDS]
 
 
+def toward_target(word, range_ns):
+    """The neighbour of `word` on the target's side, or None at the end of the span.
+
+    The range grows with the word, so a word that reads short of the target can only be
+    beaten by the word above it, and one that reads long by the word below.
+    """
+    neighbour = word + 1 if range_ns < TARGET_NS else word - 1
+    return neighbour if neighbour in WORDS else None
+
+
+def search(measure):
+    """The production trim: range at the start word, the predicted word, and the predicted
+    word's neighbour on the target's side; the word nearest the target wins.
+
+    `measure(word)` returns the range in ns. Because the range grows with the word, the
+    neighbour on the far side can never be nearer, so this picks the same word as measuring
+    both neighbours, with one word fewer. Returns (chosen word, dict of word to range).
+    """
+    ranges = {START_WORD: measure(START_WORD)}
+    predicted = predict_word(ranges[START_WORD])
+    if predicted not in ranges:
+        ranges[predicted] = measure(predicted)
+    neighbour = toward_target(predicted, ranges[predicted])
+    if neighbour is not None and neighbour not in ranges:
+        ranges[neighbour] = measure(neighbour)
+    return choose(ranges), ranges
+
+
 def choose(ranges):
     """Word whose measured range lies nearest the target; ties go to the lower word."""
     if not ranges:

@@ -17,7 +17,16 @@ def test_ramp_deck_defaults_to_the_adaptive_step(monkeypatch):
     monkeypatch.setattr(macro, "header", lambda: "* header\n")
     deck = macro.ramp_deck(8, 100.0, 0, 0, 25.0, [15.0], [])
     assert re.search(rf"^\.tran {macro.MAX_STEP} 100\.0n 0 {macro.MAX_STEP}$", deck, re.M)
-    assert ".ic" not in deck
+    for node in macro.FILTERED_GATES:
+        assert f".ic v({node})" not in deck
+
+
+def test_generator_deck_starts_its_code_pins_at_the_held_code(monkeypatch):
+    monkeypatch.setattr(macro, "header", lambda: "* header\n")
+    deck = macro.ramp_deck(8, 100.0, 3, 37, 25.0, [], [])
+    found = dict(re.findall(r"^\.ic v\(code(\d)\)=(\S+)$", deck, re.M))
+    assert found == {"0": "{vddd}", "1": "0", "2": "{vddd}", "3": "0",
+                     "4": "0", "5": "{vddd}", "6": "0", "7": "0"}
 
 
 def test_held_deck_takes_the_same_largest_step(monkeypatch):

@@ -4,7 +4,8 @@ from pathlib import Path
 
 import pytest
 
-from porspread.spice import failure, whole_code
+from porspread import macro
+from porspread.spice import SimulationError, failure, first_point, whole_code
 
 LOGS = Path(__file__).parent / "cases" / "ngspice_logs"
 
@@ -81,3 +82,36 @@ def test_bench_main_passes_the_status_of_a_good_run():
     with pytest.raises(SystemExit) as stop:
         bench_main(lambda: 0, "trim bench")
     assert stop.value.code == 0
+
+
+RAWFILES = Path(__file__).parent / "cases" / "rawfile"
+
+
+def test_first_point_reads_every_variable_at_the_first_point():
+    point = first_point(RAWFILES / "two_points.raw")
+    assert point == {"time": 0.0, "v(xcore.xline.nstarve)": 0.4425652407642,
+                     "v(n.xcore.xdac.xbit0.xmout.nsg13_lv_pmos#gp)": 1.1, "i(vvdd)": -5.23703e-4}
+
+
+@pytest.mark.parametrize("name", ["short_point.raw", "miscounted.raw", "missing.raw"])
+def test_first_point_of_a_short_or_missing_rawfile_fails(name):
+    with pytest.raises(SimulationError):
+        first_point(RAWFILES / name)
+
+
+def test_operating_point_keeps_node_voltages_and_removes_the_file(tmp_path):
+    (tmp_path / macro.OPERATING_POINT).write_text((RAWFILES / "two_points.raw").read_text())
+    assert macro.operating_point(tmp_path) == {"xcore.xline.nstarve": 0.4425652407642}
+    assert not (tmp_path / macro.OPERATING_POINT).exists()
+
+
+def test_held_deck_takes_the_guess_except_where_a_start_value_is_given(monkeypatch):
+    monkeypatch.setattr(macro, "header", lambda: "* header\n")
+    guess = {"xcore.xline.nstarve": 0.44, "xcore.xline.pstarve": 0.51, "xcore.iout": 0.43}
+    deck = macro.held_deck(8, 255, 5, start={"xcore.xline.nstarve": 0.4}, guess=guess)
+    assert ".nodeset v(xcore.iout)=0.43" in deck and ".nodeset v(xcore.xline.pstarve)=0.51" in deck
+    assert ".nodeset v(xcore.xline.nstarve)" not in deck
+    assert ".ic v(xcore.xline.nstarve)=0.400000" in deck
+    kept = macro.held_deck(8, 255, 2, keep_point=True)
+    assert ".save all" in kept and f"write {macro.OPERATING_POINT}" in kept
+    assert ".nodeset" not in kept and "write" not in macro.held_deck(8, 255, 2).replace("wrdata", "")
