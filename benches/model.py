@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from porspread import dac, macro, model, spice, trim  # noqa: E402
+from porspread import dac, macro, model, spice  # noqa: E402
 
 FIT_CODES = (0, 128, 255)
 COMPARE_CODES = (48, 96, 160, 208)
@@ -64,10 +64,8 @@ def main():
     vdd = float(spice.signoff_setting("vdd"))
     temp = float(spice.signoff_setting("temp"))
 
-    # The blocks at the corner's supply and temperature, at the trim's start word. The
-    # reciprocal law and the spectrum at a given range do not depend on the word, and the
-    # die's own word would cost a trim search, more than the rest of the bench.
-    word = trim.START_WORD
+    # the die's own trim word, then the blocks at the corner's supply and temperature
+    word, _ = macro.trim_search(folder)
     current, _ = dac.transfer(spice.run(dac.deck(word, with_headroom=False), "dac", folder))
     taus = filter_time_constants(folder, word)
     held = {code: macro.held_delay(folder, word, code, vdd, temp)
