@@ -26,9 +26,10 @@ RELEASE_NS = 25.0
 FIXED_STEP = "100p"
 
 # Settle at code 0, then the held stretch, each of its edges out of the line before ramp
-# rises. From the refined start values the delay still creeps by about 0.2 ps with the
-# filter's time constant, so the stretch needs about 50 cycles to repeat within 0.01 ps.
-SETTLE_NS = 500.0
+# rises. From the refined start values the delay still creeps by 0.1 to 0.6 ps with the
+# filter's time constant; after 60 cycles the stretch repeats within 0.007 ps at fast, the
+# slowest to settle.
+SETTLE_NS = 600.0
 HELD_EDGES = 9
 HELD_END_NS = SETTLE_NS + HELD_EDGES * PERIOD_NS
 RAISE_NS = HELD_END_NS + 5.0
