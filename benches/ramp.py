@@ -45,11 +45,6 @@ TOP_NS = DROP_NS + SYNC_NS + HOLD_NS
 TOP_EDGES = 8
 STOP_NS = TOP_NS + TOP_EDGES * PERIOD_NS + 15.0
 
-# The stretch held at 255 starts with the code pins at 255 in the operating point, so only
-# the first few edges move; after 10 cycles they sit within 0.2 ps. It serves the range,
-# not the repeat row, so it settles that long only.
-TOP_SETTLE_NS = 100.0
-
 # The swing is compared with the range at the trim word on the bench's own step, because
 # the step moves the range itself by up to 0.8 %. The held stretch at code 0 gives D(0); a
 # second run gives D(255) from a stretch held exactly as long from reset. The trim reads
@@ -104,15 +99,20 @@ def generator_run(folder, name, word, hold_code, stop_ns, ramp_edges_ns, vdd):
     return table, found
 
 
-def held_stretch(folder, word, code, vdd, settle_ns):
-    """Rising delays of the stretch held at `code` from reset after `settle_ns`."""
-    end_ns = settle_ns + HELD_EDGES * PERIOD_NS
-    table, found = generator_run(folder, f"held_c{code}", word, code, end_ns + 15.0, [], vdd)
+def held_stretch(folder, word, code, vdd):
+    """Rising delays of the stretch held at `code` from reset, settled as in the ramp run.
+
+    The generator's outputs come up only after time zero, so the run starts from an
+    operating point at code 0 and settles at `code` from there. Started with the code
+    pins at 255 in the operating point instead, the stretch read 0.37 % above the ramp's
+    swing at tt (see doc/design_notes.rst), so both are read after the same settling.
+    """
+    table, found = generator_run(folder, f"held_c{code}", word, code, HELD_END_NS + 15.0, [], vdd)
     if code_at_end(table, vdd) != code:
         raise spice.SimulationError(f"the held run ended at code {code_at_end(table, vdd)}, not {code}")
     rises = found["clk_in"][0]
     rising = edges.paired_delays(rises, found["clk_out"][0])
-    held = rising[launched(rises, rising.size, settle_ns, end_ns)]
+    held = rising[launched(rises, rising.size, SETTLE_NS, HELD_END_NS)]
     if held.size != HELD_EDGES:
         raise spice.SimulationError(f"{held.size} edges in the stretch held at code {code}")
     return held
@@ -167,7 +167,7 @@ def main():
     print(f"swing_ns = {swing:.4f}")
     print(f"trim_search_range_ns = {ranges[word]:.4f}")
     if (vdd, temp) == (TRIM_VDD, TRIM_TEMP):
-        top_held = held_stretch(folder, word, 255, vdd, TOP_SETTLE_NS)
+        top_held = held_stretch(folder, word, 255, vdd)
         held_range = float(np.mean(top_held)) * 1e9 - figures["held_ns"]
         print(f"trim_range_ns = {held_range:.4f}")
         print(f"trim_error_pct = {abs(100 * (swing - held_range) / held_range):.3f}")

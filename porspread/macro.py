@@ -330,9 +330,6 @@ def generator(rate, hold_code, release_ns, ramp_edges_ns, logic_delay_ps=LOGIC_D
     return f"""{bit_sources('hold', hold_code, 8, level)}
 {bit_sources('rate', rate, 2, level)}
 Vrst_n rst_n 0 pwl(0 0 {release_ns}n 0 {release_ns + 0.1:.1f}n {level})
-* The generator's outputs come up only after time zero, so without these the operating
-* point would see code 0 and a run held at 255 would settle from it for a microsecond.
-{chr(10).join(f".ic v(code{k})={level if (hold_code >> k) & 1 else 0}" for k in range(8))}
 Vramp ramp 0 pwl({' '.join(ramp_points)})
 
 * generator: the first pin of each d_cosim vector is its most significant bit

@@ -21,14 +21,6 @@ def test_ramp_deck_defaults_to_the_adaptive_step(monkeypatch):
         assert f".ic v({node})" not in deck
 
 
-def test_generator_deck_starts_its_code_pins_at_the_held_code(monkeypatch):
-    monkeypatch.setattr(macro, "header", lambda: "* header\n")
-    deck = macro.ramp_deck(8, 100.0, 3, 37, 25.0, [], [])
-    found = dict(re.findall(r"^\.ic v\(code(\d)\)=(\S+)$", deck, re.M))
-    assert found == {"0": "{vddd}", "1": "0", "2": "{vddd}", "3": "0",
-                     "4": "0", "5": "{vddd}", "6": "0", "7": "0"}
-
-
 def test_held_deck_takes_the_same_largest_step(monkeypatch):
     monkeypatch.setattr(macro, "header", lambda: "* header\n")
     assert re.search(r"^\.tran 50p 30\.0n 0 50p$", macro.held_deck(6, 0, 3, max_step="50p"), re.M)

@@ -102,6 +102,7 @@ simulates. Longer runs, each recorded in `doc/design_notes.rst`, are make target
 | `make review-element` | two DAC elements over 300 mismatch seeds |
 | `make review-startup` | iref stepped on while the clock runs |
 | `make review-walk` | 100 cycles of the walk from code 255 to 0 |
+| `make review-walk-fine` | the same walk on a 12.5 ps step, with start values taken at that step |
 | `make review-steps` | the code stepped through 15 to 17, 63 to 65 and 126 to 130 at the 50 kHz slope |
 | `make review-steps-fine` | the same code steps on a 12.5 ps step (about 25 CPU minutes a window) |
 | `make layout-png` | the layout picture in `doc/` |
