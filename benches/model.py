@@ -68,8 +68,7 @@ def main():
     word, _ = macro.trim_search(folder)
     current, _ = dac.transfer(spice.run(dac.deck(word, with_headroom=False), "dac", folder))
     taus = filter_time_constants(folder, word)
-    held = {code: macro.held_delay(folder, word, code, vdd, temp)
-            for code in FIT_CODES + COMPARE_CODES}
+    held = macro.held_delays(folder, word, FIT_CODES + COMPARE_CODES, vdd, temp)
 
     # the model's one time constant is the two gates' mean at mid code
     mid = float(np.mean([taus[(gate, 128)] for gate in FILTER_GATES]))

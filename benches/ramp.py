@@ -3,6 +3,7 @@
 import os
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -84,18 +85,20 @@ def moved_cycles(times, reference, first, last):
 
 
 def generator_run(folder, name, word, hold_code, stop_ns, ramp_edges_ns, vdd):
-    """One generator deck on the fixed step from refined start values.
+    """One generator deck on the fixed step from refined start values, in folder/NAME.
 
     Returns the table of the code pins and the clock edges; the waveform is kept as
-    edges_NAME.txt.
+    edges_NAME.txt there.
     """
-    start = macro.running_start(folder, word, hold_code, max_step=FIXED_STEP, fixed=True)
+    run_folder = Path(folder) / name
+    run_folder.mkdir(exist_ok=True)
+    start = macro.running_start(run_folder, word, hold_code, max_step=FIXED_STEP, fixed=True)
     deck = macro.ramp_deck(word, stop_ns, RATE, hold_code, RELEASE_NS, ramp_edges_ns, CODE_SAVES,
                            start=start, max_step=FIXED_STEP, fixed=True)
-    spice.run(deck, name, folder)
-    table = spice.read_table(Path(folder) / "edges.txt", ["time"] + CODE_SAVES)
-    found = macro.read_edges(folder, vdd)
-    os.replace(Path(folder) / "edges.txt", Path(folder) / f"edges_{name}.txt")
+    spice.run(deck, name, run_folder)
+    table = spice.read_table(run_folder / "edges.txt", ["time"] + CODE_SAVES)
+    found = macro.read_edges(run_folder, vdd)
+    os.replace(run_folder / "edges.txt", run_folder / f"edges_{name}.txt")
     return table, found
 
 
@@ -159,15 +162,21 @@ def main():
     vdd = float(spice.signoff_setting("vdd"))
     temp = float(spice.signoff_setting("temp"))
     word, ranges = macro.trim_search(folder, TRIM_VDD, TRIM_TEMP)
-    figures = ramp_run(folder, word, vdd)
+
+    # the stretch at 255 is independent of the ramp run, so it runs beside it
+    at_trim = (vdd, temp) == (TRIM_VDD, TRIM_TEMP)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        ramp = pool.submit(ramp_run, folder, word, vdd)
+        top = pool.submit(held_stretch, folder, word, 255, vdd) if at_trim else None
+        figures = ramp.result()
+        top_held = top.result() if at_trim else None
     swing = figures["top_ns"] - figures["held_ns"]
 
     print(f"word = {word}")
     print(f"top_code = {figures['top_code']}")
     print(f"swing_ns = {swing:.4f}")
     print(f"trim_search_range_ns = {ranges[word]:.4f}")
-    if (vdd, temp) == (TRIM_VDD, TRIM_TEMP):
-        top_held = held_stretch(folder, word, 255, vdd)
+    if at_trim:
         held_range = float(np.mean(top_held)) * 1e9 - figures["held_ns"]
         print(f"trim_range_ns = {held_range:.4f}")
         print(f"trim_error_pct = {abs(100 * (swing - held_range) / held_range):.3f}")

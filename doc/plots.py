@@ -68,7 +68,7 @@ def spectrum(spec, out, source):
 
 
 def ramp_delay(spec, out, source):
-    found = macro.read_edges(spec / "ramp" / "tt", 1.2, "edges_ramp.txt")
+    found = macro.read_edges(spec / "ramp" / "tt" / "ramp", 1.2, "edges_ramp.txt")
     rises = found["clk_in"][0]
     delays = edges.paired_delays(rises, found["clk_out"][0])
 

@@ -1,6 +1,7 @@
 """Decks of the whole core for command benches, and the delay they measure."""
 
 import os
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -186,35 +187,52 @@ def read_delays(folder, vdd, name="edges.txt", polarity="rising"):
 
 
 HELD = {}
+# Held points are independent simulations, so a bench runs up to this many side by side,
+# each in a folder of its own. The CPU time is the same; a bench that runs alone, as the
+# model bench does while the planted faults run, finishes sooner.
+HELD_JOBS = 4
+
+
+def held_delays(folder, word, codes, vdd=None, temp=None):
+    """Delays at held codes from the third and fourth rising edges, bias kick cancelled.
+
+    Returns a dict of code to delay in seconds. A bench that asks again for the same
+    point gets the first run's delay back.
+    """
+    points = {code: (str(folder), word, code, vdd, temp) for code in codes}
+    wanted = [code for code, point in points.items() if point not in HELD]
+    if wanted:
+        with ThreadPoolExecutor(max_workers=min(HELD_JOBS, len(wanted))) as pool:
+            delays = pool.map(lambda code: run_held(folder, word, code, vdd, temp), wanted)
+            for code, delay in zip(wanted, delays):
+                HELD[points[code]] = delay
+    return {code: HELD[point] for code, point in points.items()}
 
 
 def held_delay(folder, word, code, vdd=None, temp=None):
-    """Delay at a held code from the third and fourth rising edges, bias kick cancelled.
-
-    A bench that asks again for the same point gets the first run's delay back.
-    """
-    point = (str(folder), word, code, vdd, temp)
-    if point not in HELD:
-        HELD[point] = run_held(folder, word, code, vdd, temp)
-    return HELD[point]
+    """Delay at one held code, as held_delays gives it."""
+    return held_delays(folder, word, [code], vdd, temp)[code]
 
 
 def run_held(folder, word, code, vdd, temp):
+    """One held point in its own folder under `folder`: the kick run, then the held run."""
     level = vdd if vdd is not None else float(spice.signoff_setting("vdd"))
-    spice.run(held_deck(word, code, 2, vdd, temp, keep_point=True), f"kick_w{word}_c{code}", folder)
-    start = kick_start(folder)
-    guess = operating_point(folder)
-    spice.run(held_deck(word, code, 5, vdd, temp, start, guess=guess), f"held_w{word}_c{code}", folder)
-    delays = read_delays(folder, level)
+    point = Path(folder) / f"held_w{word}_c{code}"
+    point.mkdir(exist_ok=True)
+    spice.run(held_deck(word, code, 2, vdd, temp, keep_point=True), "kick", point)
+    start = kick_start(point)
+    guess = operating_point(point)
+    spice.run(held_deck(word, code, 5, vdd, temp, start, guess=guess), "held", point)
+    delays = read_delays(point, level)
     if delays.size < 4:
         raise spice.SimulationError(f"only {delays.size} output edges at word {word}, code {code}")
-    os.replace(Path(folder) / "edges.txt", Path(folder) / f"edges_w{word}_c{code}.txt")
     return float(np.mean(delays[2:4]))
 
 
 def delay_range(folder, word, vdd=None, temp=None):
     """D(255) - D(0) in seconds at a trim word."""
-    return held_delay(folder, word, 255, vdd, temp) - held_delay(folder, word, 0, vdd, temp)
+    delays = held_delays(folder, word, (255, 0), vdd, temp)
+    return delays[255] - delays[0]
 
 
 def trim_search(folder, vdd=1.2, temp=27):
