@@ -89,9 +89,9 @@ delay, and reads rate. After rst_n rises and ramp is high, the generator starts 
 at the lower vertex (code 0), taking its first step on the third rising clock edge. If
 hold_code was not 0, it first walks the code down to 0 at one code every 7 cycles. Through
 the bias filter that keeps every period within 0.1 % of the input's in the generator's
-reference model (7.78 ps at a 6.0 ns range, ``logic`` bench), but single periods of the
-walk reached 0.125 % on the extracted line (``make review-walk``, tt, open finding W1 in
-``doc/design_review.rst``). At 50 kHz the code then moves by at most one LSB a cycle and
+reference model (7.78 ps at a 6.0 ns range, ``logic`` bench). On the extracted line at tt
+the walk's largest single period is 0.060 % (``make review-walk-fine``, 12.5 ps step). At
+50 kHz the code then moves by at most one LSB a cycle and
 spans exactly 0 to 255 in each half period. Dropping ramp freezes the code and both
 accumulators, and raising it again continues the profile from where it stopped. rate is
 read only in reset, because changing it mid-profile would break the parabola. The three

@@ -458,6 +458,18 @@ Walk from code 255 (``make review-walk``)
   cause has not been found. The finding stays open as W1 in ``doc/design_review.rst``
   and is printed from ``signoff/pending``.
 
+  The step turned out to be the cause. ``make review-walk-fine`` runs the same walk on a
+  12.5 ps step with start values taken at that step (extracted line, word 8, working tree
+  of commit af116dd, 78.8 CPU minutes). The largest single period is now 0.0604 %
+  (6.04 ps, a rising edge), the mean -0.041 %, and the held periods repeat within
+  0.0017 %. The rising delay falls smoothly from cycle to cycle, and over each 7-cycle
+  code window it falls by 4.2, 15.3, 22.9 and then 28 to 36.3 ps as the bias follows the
+  first steps, with no pattern of three codes. The skew stays between -14.0 and -11.0 ps
+  against -11.1 ps held. The reference model's 7.78 ps at 6.0 ns, scaled to this die's
+  5.13 ns range, gives 6.65 ps, so the transistors sit just below it. W1 is closed, the
+  walk keeps its 7 cycles a code, and ``walk_period`` has left ``signoff/pending``
+  (review finding R36).
+
 Codes stepped at the 50 kHz slope (``make review-steps``)
   The code pins were stepped through the standard-cell buffers at the 50 kHz profile's
   pace, from 15 to 17, 63 to 65 and 126 to 130 (the last takes the 127 to 128 carry), on

@@ -4,7 +4,9 @@ Design review findings
 The plan was reviewed before any circuit existed, and a second reading of the plan
 added one more case (S1). The first landing of the whole macro was reviewed in turn
 (R17 to R29), the crossed corners added C1, our own jitter runs added P1, the
-generator's reference model added M1, and the repeated walk run added W1. Each
+generator's reference model added M1, and the repeated walk run added W1. A review of
+the built specification added R30 to R36, of which R30, R34 and R36 concern the macro as
+it stands; R31 to R33 and R35 belong to the exclusion band, which is not built yet. Each
 serious finding has a test or a run
 in the project. Where that test is not built yet it says so here, and the missing part
 stands in ``signoff/pending``.
@@ -68,8 +70,9 @@ stands in ``signoff/pending``.
        high, and a reference model that turns every cycle's code into a period change
        through the reciprocal law and the bias filter, at most 10 ps a cycle (walk from
        255 at 6.0 ns: 7.78 ps). The planted fault ``walk_counter_off_by_one`` must fail
-       ``logic_bench``. ``make review-walk`` runs 100 cycles of the walk from 255 on
-       transistors, which reads 0.125 % on the extracted line (W1, open).
+       ``logic_bench``. ``make review-walk-fine`` runs 100 cycles of the walk from 255
+       on transistors on a 12.5 ps step, which reads 0.060 % on the extracted line (W1,
+       R36).
    * - R6
      - A rate change at the inflection, or a quarter period of 62.5 cycles, wraps the code.
      - serious
@@ -281,11 +284,10 @@ stands in ``signoff/pending``.
        reference model's 7.78 ps. The delay falls unevenly over the code steps, and the
        rise and fall skew swings by ±17 ps, both with a period of about three codes.
      - minor
-     - Not found. A matched PMOS filter lag and a static unevenness of the code steps
-       were ruled out, and the starving gates move smoothly during the walk, so the
-       effect is the line's own response to a moving bias.
-     - ``make review-walk`` (recorded in ``doc/design_notes.rst``); open, and printed
-       from ``signoff/pending``.
+     - None needed. It was the 100 ps step's own error (R36): on a 12.5 ps step the same
+       walk reads 0.060 %, the delay falls smoothly and the skew stays within 3 ps of its
+       held value.
+     - ``make review-walk-fine`` (recorded in ``doc/design_notes.rst``); closed.
    * - S1
      - By the plan's own formula the line alone gives about 3.1 ps at slow, 85 C, code
        255 (100 fF a node, Vov 0.25 V, 96 uA), and 3.7 ps with the biases and buffers,
@@ -325,3 +327,15 @@ stands in ``signoff/pending``.
        exactly from the next lower vertex, and ramp changes 0.1 ns either side of an
        edge, which must act at exactly edge N + 2 or N + 3. Without the vertex load the
        bench counts 10,206 failures, with a one-flop synchroniser 3,763.
+   * - R36
+     - W1's walk read 0.125 % on the ramp bench's 100 ps step, while the code-step runs
+       had shown the step's own error at a code change falling from 3.8 ps at 50 ps to
+       0.015 ps at 12.5 ps.
+     - serious
+     - The walk was run again on a 12.5 ps step with start values taken at that step.
+       Its largest single period is 0.0604 % (6.04 ps) against 0.125 %, below the
+       reference model's 6.65 ps for this die's 5.13 ns range, with a mean of -0.041 %
+       and held periods within 0.0017 %. The walk therefore needs no slowing, and W1 is
+       closed as the step's error.
+     - ``make review-walk-fine`` (tt, word 8, extracted line, 78.8 CPU minutes),
+       recorded in ``doc/design_notes.rst``.
