@@ -311,6 +311,16 @@ stands in ``signoff/pending``.
      - minor
      - The row is retired from the locked limits, and its pending row is gone.
      - ``signoff lock`` (PASS) and ``signoff/pending``.
+   * - R31 to R33, R35
+     - The exclusion band: a skipped band makes no notch, a notch designed at one range
+       is lost over supply and temperature, the fitted law cannot carry a notch, and the
+       flat profile cannot bind 8 dB within ±0.1 %.
+     - serious
+     - Profiles designed against the model over 0.8 to 1.2 times the range, bands fixed
+       in frequency, the model carrying the measured departure from the law, and the flat
+       profile's row a stretch row.
+     - Not built. The band stands in ``signoff/pending`` as later work of the
+       specification, and its rows will carry these tests.
    * - R34
      - ``ramp`` was sampled straight into the profile logic, and slope and position were
        cleared only in reset. A change caught at the sampling edge could add one slope
