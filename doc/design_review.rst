@@ -216,8 +216,9 @@ stands in ``signoff/pending``.
    * - R25
      - The held stretch cannot repeat within 0.03 ps while the start-up kick settles.
      - serious
-     - Start values refined by a second run, then 90 cycles of settling before the held
-       stretch.
+     - Start values refined by a second run, then 60 cycles of settling before the held
+       stretch (90 until the settling was measured at each corner; fast is the slowest,
+       0.0064 ps over the stretch after 60 cycles).
      - Row ``ramp_repeat``.
    * - R26
      - The locked loop-stability row has no source once the loop goes.
