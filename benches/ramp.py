@@ -140,8 +140,9 @@ def ramp_run(folder, word, vdd):
     reversals = (edges.reversals(rising_half, REVERSAL_TOLERANCE)
                  + edges.reversals(falling_half, REVERSAL_TOLERANCE))
 
-    # whole cycles of the rising half against the last held cycle
-    cycles = (int(np.ceil((RAISE_NS + SYNC_NS) / PERIOD_NS)), int((DROP_NS + SYNC_NS) // PERIOD_NS) - 1)
+    # whole cycles of the rising half against the last held cycle, short of the one in
+    # which the ramp pin itself falls and posts its breakpoints
+    cycles = (int(np.ceil((RAISE_NS + SYNC_NS) / PERIOD_NS)), int(DROP_NS // PERIOD_NS) - 1)
     moved = moved_cycles(table["time"], int(HELD_END_NS // PERIOD_NS) - 1, *cycles)
 
     return {
