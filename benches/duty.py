@@ -63,6 +63,34 @@ def within(falling, rising):
     return falling[(falling > rising[0]) & (falling < rising[-1])]
 
 
+def measure(table, vdd):
+    """Duty, tree duty and delays over the averaged periods of a duty run's table."""
+    in_rise, in_fall = edges.crossings(table["time"], table["v(clk_in)"], vdd / 2)
+    out_rise, out_fall = edges.crossings(table["time"], table["v(clk_out)"], vdd / 2)
+    edges.check_edges(out_rise, out_fall)
+    if out_rise.size < SKIPPED + AVERAGED + 1:
+        raise edges.WaveformError(f"the run ends before rising edge {SKIPPED + AVERAGED + 1} at clk_out")
+
+    rise_delay = edges.paired_delays(in_rise, out_rise)[SKIPPED:SKIPPED + AVERAGED]
+    fall_delay = edges.paired_delays(in_fall, out_fall)[SKIPPED:SKIPPED + AVERAGED]
+    if fall_delay.size < AVERAGED:
+        raise edges.WaveformError(f"fewer than {AVERAGED} settled falling edges at clk_out")
+
+    # whole periods from the first averaged rising edge
+    rises = out_rise[SKIPPED:SKIPPED + AVERAGED + 1]
+    duty = edges.duty_cycle(rises, within(out_fall, rises))
+    tree_rise, tree_fall = edges.crossings(table["time"], table["v(tree)"], vdd / 2)
+    tree_rises = tree_rise[tree_rise > rises[0]][:AVERAGED + 1]
+    if tree_rises.size < AVERAGED + 1:
+        raise edges.WaveformError(f"the run ends before {AVERAGED + 1} settled rising edges at the tree")
+    tree = edges.duty_cycle(tree_rises, within(tree_fall, tree_rises))
+
+    skew = np.mean(rise_delay) - np.mean(fall_delay)
+    return {"duty_pct": duty, "tree_duty_pct": tree, "rise_delay_ns": np.mean(rise_delay) * 1e9,
+            "fall_delay_ns": np.mean(fall_delay) * 1e9, "skew_ps": abs(skew) * 1e12,
+            "rise_minus_fall_ps": skew * 1e12}
+
+
 def main():
     folder = spice.signoff_setting("dir")
     code = spice.signoff_code()
@@ -77,30 +105,14 @@ def main():
     start = settled_start(folder, code, netlist)
     spice.run(deck(code, CYCLES, start, netlist), "duty", folder)
     table = spice.read_table(Path(folder) / "edges.txt", ["time", "v(clk_in)", "v(clk_out)", "v(tree)"])
-    in_rise, in_fall = edges.crossings(table["time"], table["v(clk_in)"], vdd / 2)
-    out_rise, out_fall = edges.crossings(table["time"], table["v(clk_out)"], vdd / 2)
-    edges.check_edges(out_rise, out_fall)
+    figures = measure(table, vdd)
 
-    rise_delay = edges.paired_delays(in_rise, out_rise)[SKIPPED:]
-    fall_delay = edges.paired_delays(in_fall, out_fall)[SKIPPED:]
-    if rise_delay.size < AVERAGED or fall_delay.size < AVERAGED:
-        raise edges.WaveformError(f"fewer than {AVERAGED} settled cycles at clk_out")
-    rise_delay = rise_delay[:AVERAGED]
-    fall_delay = fall_delay[:AVERAGED]
-
-    # whole periods from the first averaged rising edge, over the averaged cycles
-    rises = out_rise[SKIPPED:SKIPPED + AVERAGED + 1]
-    duty = edges.duty_cycle(rises, within(out_fall, rises))
-    tree_rise, tree_fall = edges.crossings(table["time"], table["v(tree)"], vdd / 2)
-    tree_rises = tree_rise[tree_rise > rises[0]][:AVERAGED + 1]
-    tree = edges.duty_cycle(tree_rises, within(tree_fall, tree_rises))
-
-    print(f"duty_pct = {duty:.3f}")
-    print(f"tree_duty_pct = {tree:.3f}")
-    print(f"rise_delay_ns = {np.mean(rise_delay) * 1e9:.4f}")
-    print(f"fall_delay_ns = {np.mean(fall_delay) * 1e9:.4f}")
-    print(f"skew_ps = {abs(np.mean(rise_delay) - np.mean(fall_delay)) * 1e12:.2f}")
-    print(f"rise_minus_fall_ps = {(np.mean(rise_delay) - np.mean(fall_delay)) * 1e12:.2f}")
+    print(f"duty_pct = {figures['duty_pct']:.3f}")
+    print(f"tree_duty_pct = {figures['tree_duty_pct']:.3f}")
+    print(f"rise_delay_ns = {figures['rise_delay_ns']:.4f}")
+    print(f"fall_delay_ns = {figures['fall_delay_ns']:.4f}")
+    print(f"skew_ps = {figures['skew_ps']:.2f}")
+    print(f"rise_minus_fall_ps = {figures['rise_minus_fall_ps']:.2f}")
     return 0
 
 
