@@ -16,9 +16,14 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from porspread import edges, macro, spice  # noqa: E402
 
 TRIM_WORD = 8
-CYCLES = 10
+# The run has to reach the rising edge that closes the last averaged period, and the
+# tree's edge after it. At slow, code 255, with the PMOS current scaled by 0.9, the delay
+# is 14.7 ns and that tree edge comes at 45.9 ns, so 5 cycles hold delays up to about 18.5 ns.
+CYCLES = 5
 SKIPPED = 2          # output edges read before this one are not averaged
-AVERAGED = 5
+# From the third edge on, one period reads within 0.25 ps of skew and 0.002 % of duty of
+# the mean of five periods, so we read one.
+AVERAGED = 1
 # On the 100 ps step the skew of one corner and code moved by up to 20 ps between runs
 # that differed only in the bias network; a 20 ps largest step keeps it to a few ps.
 MAX_STEP = "20p"
@@ -54,6 +59,8 @@ def deck(code, cycles, start=None, netlist=None):
 
 def settled_start(folder, code, netlist):
     """Filter start values from a two-cycle run of this bench's own deck."""
+    # Keep the two cycles. Start values from a 1.7-cycle run moved the skew at fast, code
+    # 255 by 0.5 ps, because kick_start averages the gates up to the end of the run.
     spice.run(deck(code, 2, netlist=netlist), "kick", folder)
     return macro.kick_start(folder)
 
