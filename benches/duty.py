@@ -46,9 +46,10 @@ def scaled_netlist(folder, scale):
     return path
 
 
-def deck(code, cycles, start=None, netlist=None):
+def deck(code, cycles, start=None, netlist=None, guess=None, keep_point=False):
     """The core at a held code, writing clk_in, clk_out, the tree input and the filtered gates."""
-    text = macro.held_deck(TRIM_WORD, code, cycles, start=start, max_step=MAX_STEP)
+    text = macro.held_deck(TRIM_WORD, code, cycles, start=start, max_step=MAX_STEP, guess=guess,
+                           keep_point=keep_point)
     if netlist is not None:
         original = f".include {spice.signoff_setting('netlist')}\n"
         if original not in text:
@@ -58,11 +59,12 @@ def deck(code, cycles, start=None, netlist=None):
 
 
 def settled_start(folder, code, netlist):
-    """Filter start values from a two-cycle run of this bench's own deck."""
+    """Filter start values and an operating-point guess from a two-cycle run of this
+    bench's own deck."""
     # Keep the two cycles. Start values from a 1.7-cycle run moved the skew at fast, code
     # 255 by 0.5 ps, because kick_start averages the gates up to the end of the run.
-    spice.run(deck(code, 2, netlist=netlist), "kick", folder)
-    return macro.kick_start(folder)
+    spice.run(deck(code, 2, netlist=netlist, keep_point=True), "kick", folder)
+    return macro.kick_start(folder), macro.operating_point(folder)
 
 
 def within(falling, rising):
@@ -109,8 +111,8 @@ def main():
             raise ValueError(f"PMOS scale {scale} is outside 0.5 to 1.5")
         netlist = scaled_netlist(folder, scale)
 
-    start = settled_start(folder, code, netlist)
-    spice.run(deck(code, CYCLES, start, netlist), "duty", folder)
+    start, guess = settled_start(folder, code, netlist)
+    spice.run(deck(code, CYCLES, start, netlist, guess), "duty", folder)
     table = spice.read_table(Path(folder) / "edges.txt", ["time", "v(clk_in)", "v(clk_out)", "v(tree)"])
     figures = measure(table, vdd)
 
