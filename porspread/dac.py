@@ -1,10 +1,13 @@
-"""DAC transfer by superposition of operating points, and the DAC's headroom.
+"""DAC transfer by superposition of element currents, and the DAC's headroom.
 
-A DC sweep over all 256 codes needs gmin stepping at every point (about 5 s each, so over
-20 minutes a sample), so the transfer is built from 21 operating points instead: code 0,
-each binary element alone, every thermometer level and code 255. The current at code c is
-the thermometer level of its upper bits less the four binary elements' currents, and code
-255 is also solved directly to show how far superposition holds.
+Every operating point of the DAC with its bias and the line needs gmin stepping, about 4 s
+of CPU, so the deck solves as few as it can. At code 0 each of the 19 switched elements
+steers its current through its own out switch, and the current at code c is the total at
+code 0 less the currents of the elements that code c steers away. Taking every element
+from one solution also keeps the solver's scatter between solutions (a few nA at the
+default tolerances, up to 0.01 LSB) out of DNL and INL. Code 255 is also solved directly
+to show how far superposition holds. The headroom takes four more points, six in
+all (about 30 CPU seconds at tt).
 """
 
 import re
@@ -13,12 +16,15 @@ import numpy as np
 
 from porspread import macro, spice
 
-BINARY = [1, 2, 4, 8]
-LEVELS = [16 * level for level in range(16)]
-POINTS = sorted(set([0, 255] + BINARY + LEVELS))
-ELEMENTS = [f"xunit{k}" for k in range(1, 16)] + [f"xbit{k}" for k in range(4)]
+UNITS = [f"xunit{k}" for k in range(1, 16)]
+BITS = [f"xbit{k}" for k in range(4)]
+ELEMENTS = UNITS + BITS
 DEVICES = (("xmsource", "source"), ("xmcascode", "cascode"), ("xmout", "out"), ("xmdump", "dump"))
-POINT = re.compile(r"^point (\d+) (\S+)\s*$", re.M)
+POINT = re.compile(r"^point_(\d+)\s*=\s*(\S+)\s*$", re.M)
+ELEMENT = re.compile(r"^element_(\w+)\s*=\s*(\S+)\s*$", re.M)
+# ngspice falls back to a transient run when gmin and source stepping both fail, and
+# reports its end state as the operating point without an error
+FALLBACK = re.compile(r"^.*(stepping failed|Transient op started).*$", re.M)
 HEADROOM = re.compile(r"^headroom (\S+) (source|cascode|out|dump) (\S+) (\S+)\s*$", re.M)
 CONDITION = re.compile(r"^condition (\d+) (\d+)\s*$", re.M)
 
@@ -46,9 +52,15 @@ xdac code0 code1 code2 code3 code4 code5 code6 code7 vbp vbc {output} idump vdd 
 xline 0 vdd iout idump dp dn vdd 0 delay_line"""
 
 
+def steered(code):
+    """Elements that code steers away from iout: the unary ones below its upper bits, and
+    the binary ones of its lower bits."""
+    return UNITS[:code >> 4] + [BITS[k] for k in range(4) if (code >> k) & 1]
+
+
 def deck(word=8, with_headroom=True):
-    points = "\n".join(f"{word_lines('code', code, 8)}\nop\nlet current = i(viout)\n"
-                       f"echo \"point {code} $&current\"" for code in POINTS)
+    elements = "\n".join(f"let element_{element} = @n.xdac.{element}.xmout.nsg13_lv_pmos[ids]\n"
+                         f"print element_{element}" for element in ELEMENTS)
     probes = "\n".join(
         f"echo \"headroom {element} {role} $&@n.xdac.{element}.{device}.nsg13_lv_pmos[vds] "
         f"$&@n.xdac.{element}.{device}.nsg13_lv_pmos[vdss]\"" for element in ELEMENTS
@@ -63,10 +75,19 @@ def deck(word=8, with_headroom=True):
 Viout iout_dac iout 0
 .control
 set num_threads=1
+set numdgt=10
+* a plain Newton start fails at every point of this deck, so go to gmin stepping at once
+option noopiter
 op
 let level = v(vdd)
 set supply = "$&level"
-{points}
+let point_0 = i(viout)
+print point_0
+{elements}
+{word_lines('code', 255, 8)}
+op
+let point_255 = i(viout)
+print point_255
 {headroom}
 echo run done
 .endc
@@ -74,16 +95,29 @@ echo run done
 """
 
 
+def converged(log):
+    """Raise SimulationError if ngspice gave up on an operating point and ran a transient."""
+    fallback = FALLBACK.search(log)
+    if fallback:
+        raise spice.SimulationError(f"an operating point did not converge: '{fallback.group(0).strip()}'")
+
+
 def transfer(log):
-    """Current at every code from the solved points, and the error of superposition at 255."""
+    """Current at every code from the elements' currents at code 0, and the error of
+    superposition at 255."""
+    converged(log)
     solved = {int(code): float(value) for code, value in POINT.findall(log)}
-    missing = [code for code in POINTS if code not in solved]
+    missing = [code for code in (0, 255) if code not in solved]
     if missing:
         raise spice.SimulationError(f"no current solved at codes {missing}")
-    element = {bit: solved[0] - solved[bit] for bit in BINARY}
-    codes = np.arange(256)
-    current = np.array([solved[16 * (c >> 4)] - sum(element[b] for b in BINARY if c & b)
-                        for c in codes])
+    element = {name: float(value) for name, value in ELEMENT.findall(log)}
+    missing = [name for name in ELEMENTS if name not in element]
+    if missing:
+        raise spice.SimulationError(f"no current read for elements {missing}")
+    if min(element.values()) <= 0:
+        raise spice.SimulationError("an element carries no current at code 0")
+    current = np.array([solved[0] - sum(element[name] for name in steered(code))
+                        for code in range(256)])
     return current, current[255] - solved[255]
 
 
@@ -96,6 +130,7 @@ def conducting(role, code):
 
 def headroom(log):
     """Smallest |Vds| - |Vdsat| over conducting devices at each trim word and code."""
+    converged(log)
     starts = [(m.start(), int(m.group(1)), int(m.group(2))) for m in CONDITION.finditer(log)]
     if len(starts) != 4:
         raise spice.SimulationError(f"expected 4 headroom conditions, found {len(starts)}")
