@@ -53,8 +53,9 @@ Bias kick when the clock starts
   When the line starts switching, the filtered starving gates jump and then creep back
   over several filter time constants, which moves the delay by about 600 ps over 400 ns.
   A short run from the operating point therefore reads a wrong delay. The benches measure
-  the kick in a three-cycle run and start the filter capacitors offset by it, so the
-  gates sit at their running level from the first cycles on (``porspread/macro.py``).
+  the kick in a two-cycle run (three cycles and a check run for the ramp decks) and start
+  the filter capacitors offset by it, so the gates sit at their running level from the
+  first cycles on (``porspread/macro.py``).
 
 Jitter above its limit
   The line's own estimate is 3.7 ps at slow, 85 C, code 255 (0.56 ps a falling and
@@ -797,6 +798,101 @@ The ramp bench without truncation-error control
   rising half whose time points differ from a held cycle's. The code-255 stretch still
   drifts by about 0.09 ps a cycle (``top_held_repeat_ps`` 0.72 ps), about 0.05 % of the
   comparison.
+
+Cutting the CI's CPU time
+  A clean-clone CI run of commit b7f71a7 took 107.5 minutes on a machine about 2.2 times
+  slower than the one that recorded 47 minutes, so the CPU time was cut. On this design
+  machine, with seven other runs beside each one, a held point of the whole core cost
+  about 45 CPU seconds: two decks (the two-cycle kick run and the five-cycle held run),
+  each parsed in about 4 s and each solving its operating point by dynamic gmin stepping
+  in about 750 Newton iterations (8 s), against about 2,700 iterations for the held run's
+  transient. The 26 trim searches of a CI run measured 6 to 8 held points each, so the
+  searches alone took about half of all bench time. Every change below was run at one
+  corner or more against the figures of the commit before it (``signoff sim``, extracted
+  line).
+
+  1. The trim search measured the predicted word and both its neighbours. The range grows
+     with the word, so a word that reads short of 5.0 ns can only be beaten by the word
+     above it, and one that reads long by the word below. The search now measures only
+     that neighbour (``trim.search``), which chooses the same word with one word fewer,
+     and with none more at tt, where the neighbour is the start word. The ramp bench
+     chose words 7, 4 and 9 at tt, slow and fast, with the same ranges as before.
+  2. The held run starts its operating point from the kick run's, which the kick run
+     writes at its first point (``macro.operating_point``). The held run's operating
+     point then takes 6 Newton iterations instead of about 750. A held delay at tt, word
+     7, code 255 read 11.558249 ns against 11.55824 ns before. Nodesets from another
+     word or code did not help: the operating point still went to gmin stepping.
+  3. Held points run four at a time, each in a folder of its own, and the ramp bench's
+     code-255 stretch runs beside its ramp run. The CPU time stays the same, but a bench
+     that runs alone finishes sooner; the model bench at tt took 3.1 minutes instead of
+     12.5.
+  4. The ramp bench settled 90 cycles at code 0 before its held stretch. From the refined
+     start values the delay creeps by 0.2 ps at tt, 0.13 ps at slow and 0.6 ps at fast
+     with the filter's time constant. In the earlier runs' waveforms the stretch would
+     have repeated within 0.0137 ps at fast after 50 cycles and 0.0064 ps after 60, so
+     the bench now settles 60 cycles, and the code-255 stretch at tt as long. The bench
+     then read a repeat of 0.0028, 0.0018 and 0.0009 ps at tt, slow and fast. A third
+     start-value run moved the start values by 32 uV and turned a creep of -0.24 ps into
+     one of +0.23 ps, so it was not kept. With the generator's ramp synchroniser (R34)
+     the code moves two cycles later, and the bench reads its windows two cycles later
+     too. Against the runs before these changes the swing read the same at tt (4.9585 ns)
+     and slow (4.7254 ns) and 4.7 ps less at fast (5.7577 ns), and ``ramp_against_trim``
+     read 0.082 % instead of 0.06 %.
+  5. The model bench was tried at the trim's start word instead of the die's own word,
+     which saves its trim search. At tt its agreement with the transistors read 1.285 %
+     instead of 0.659 %, so the bench keeps the die's word.
+
+  The ramp bench stays the longest. Its top is read after 1.1 us of hold because the bias
+  settles with a tail of several hundred nanoseconds (1.3 ps short after 1.1 us at tt),
+  and its rising half takes 100 cycles at the fastest rate.
+
+Code-255 stretch started at code 0
+  The generator's outputs come up only after time zero, so every generator deck solves
+  its operating point at code 0, and a deck held at 255 from reset first settles from
+  code 0. Its delay then starts 145 ps short and still creeps by 0.09 ps a cycle after 90
+  cycles. With the code pins given their held levels in the operating point (``.ic``),
+  the stretch sat within 0.2 ps after 5 cycles, but it read the range 0.37 % above the
+  ramp's swing at tt (4.9772 against 4.9585 ns), against 0.06 % before, and so failed
+  ``ramp_against_trim``. The ramp's top after its hold and the stretch from code 0 both
+  carry a disturbance of the bias that a deck started at 255 does not, and we have not yet
+  found which node holds it (the mirror's gate filter of about 56 us is the likeliest).
+  The stretch therefore starts from code 0 again and settles as long as the code-0
+  stretch.
+
+Duty bench on five cycles
+  The duty bench ran ten cycles after its two-cycle kick run and averaged five periods
+  after two skipped output edges. Printed period by period, the figures are steady from the
+  third edge on. At code 0 the skew changes by under 0.01 ps a period, and at code 255 it
+  creeps by about 0.05 ps a cycle and scatters by up to 0.4 ps at fast. One period after
+  the skipped edges reads within 0.23 ps of skew and 0.002 % of duty of the five-period
+  mean at every corner, so the bench now reads one period and stops after five cycles.
+  The longest delay met is 14.67 ns (slow, code 255, PMOS current scaled by 0.9), and the
+  tree edge that the bench needs then comes at 45.9 ns, so the run holds delays up to
+  about 18.5 ns, and the bench fails if that edge falls outside it. The kick run keeps
+  its two cycles, because start values from 1.7 cycles moved the skew at fast, code 255
+  by 0.5 ps. Run one after the other on the same machine, a run at tt, code 255 costs 109
+  CPU seconds against 181. Against the bench before (``signoff sim``, extracted line) the
+  figures were:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner
+       - Code 0
+       - Code 255
+     * - tt
+       - 49.922 %, 7.75 ps (was 49.922 %, 7.75 ps)
+       - 49.886 %, 10.92 ps (was 49.885 %, 11.04 ps)
+     * - slow
+       - 49.891 %, 10.86 ps (was 49.891 %, 10.86 ps)
+       - 49.923 %, 7.57 ps (was 49.923 %, 7.57 ps)
+     * - fast
+       - 49.920 %, 7.86 ps (was 49.920 %, 7.91 ps)
+       - 49.850 %, 14.15 ps (was 49.849 %, 14.38 ps)
+
+  With the PMOS current scaled by 0.9 at slow, code 255 the bench reads 49.857 % and
+  14.00 ps (was 49.857 % and 14.04 ps). The duty run now also starts its operating point
+  from the kick run's, and fast, code 255 then read 49.851 % and 14.15 ps.
 
 Model
 -----
