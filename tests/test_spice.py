@@ -88,19 +88,19 @@ RAWFILES = Path(__file__).parent / "cases" / "rawfile"
 
 
 def test_first_point_reads_every_variable_at_the_first_point():
-    point = first_point(RAWFILES / "two_points.raw")
+    point = first_point(RAWFILES / "two_points.txt")
     assert point == {"time": 0.0, "v(xcore.xline.nstarve)": 0.4425652407642,
                      "v(n.xcore.xdac.xbit0.xmout.nsg13_lv_pmos#gp)": 1.1, "i(vvdd)": -5.23703e-4}
 
 
-@pytest.mark.parametrize("name", ["short_point.raw", "miscounted.raw", "missing.raw"])
+@pytest.mark.parametrize("name", ["short_point.txt", "miscounted.txt", "missing.txt"])
 def test_first_point_of_a_short_or_missing_rawfile_fails(name):
     with pytest.raises(SimulationError):
         first_point(RAWFILES / name)
 
 
 def test_operating_point_keeps_node_voltages_and_removes_the_file(tmp_path):
-    (tmp_path / macro.OPERATING_POINT).write_text((RAWFILES / "two_points.raw").read_text())
+    (tmp_path / macro.OPERATING_POINT).write_text((RAWFILES / "two_points.txt").read_text())
     assert macro.operating_point(tmp_path) == {"xcore.xline.nstarve": 0.4425652407642}
     assert not (tmp_path / macro.OPERATING_POINT).exists()
 
