@@ -102,12 +102,6 @@ def generator_run(folder, name, word, hold_code, stop_ns, ramp_edges_ns, vdd):
     return table, found
 
 
-def spare_stretch(folder, word, code, vdd):
-    """held_stretch as a spare run beside the ramp run."""
-    with spice.spare_runs():
-        return held_stretch(folder, word, code, vdd)
-
-
 def held_stretch(folder, word, code, vdd):
     """Rising delays of the stretch held at `code` from reset, settled as in the ramp run.
 
@@ -174,7 +168,7 @@ def main():
     at_trim = (vdd, temp) == (TRIM_VDD, TRIM_TEMP)
     with ThreadPoolExecutor(max_workers=2) as pool:
         ramp = pool.submit(ramp_run, folder, word, vdd)
-        top = pool.submit(spare_stretch, folder, word, 255, vdd) if at_trim else None
+        top = pool.submit(held_stretch, folder, word, 255, vdd) if at_trim else None
         figures = ramp.result()
         top_held = top.result() if at_trim else None
     swing = figures["top_ns"] - figures["held_ns"]

@@ -188,9 +188,8 @@ def read_delays(folder, vdd, name="edges.txt", polarity="rising"):
 
 HELD = {}
 # Held points are independent simulations, so a bench runs up to this many side by side,
-# each in a folder of its own, all but the first as spare runs (spice.spare_runs). The CPU
-# time is the same; a bench that runs alone, as the model bench does while the planted
-# faults run, finishes sooner.
+# each in a folder of its own. The CPU time is the same; a bench that runs alone, as the
+# model bench does while the planted faults run, finishes sooner.
 HELD_JOBS = 4
 
 
@@ -203,14 +202,8 @@ def held_delays(folder, word, codes, vdd=None, temp=None):
     points = {code: (str(folder), word, code, vdd, temp) for code in codes}
     wanted = [code for code, point in points.items() if point not in HELD]
     if wanted:
-        def held(code):
-            if code == wanted[0]:
-                return run_held(folder, word, code, vdd, temp)
-            with spice.spare_runs():
-                return run_held(folder, word, code, vdd, temp)
-
         with ThreadPoolExecutor(max_workers=min(HELD_JOBS, len(wanted))) as pool:
-            delays = pool.map(held, wanted)
+            delays = pool.map(lambda code: run_held(folder, word, code, vdd, temp), wanted)
             for code, delay in zip(wanted, delays):
                 HELD[points[code]] = delay
     return {code: HELD[point] for code, point in points.items()}

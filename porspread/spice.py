@@ -1,11 +1,9 @@
 """Running ngspice from command benches and reading what it wrote."""
 
-import contextlib
 import os
 import re
 import subprocess
 import sys
-import threading
 from pathlib import Path
 
 import numpy as np
@@ -91,23 +89,6 @@ def signoff_code(name="code"):
     return whole_code(signoff_setting(name))
 
 
-# A bench may run some of its simulations beside its main one. Those run at a lower
-# priority, so that on a machine whose cores are all taken by sign-off runs they yield to
-# the other runs (the ramp bench's long run above all) instead of slowing them.
-SPARE = threading.local()
-SPARE_NICENESS = 10
-
-
-@contextlib.contextmanager
-def spare_runs():
-    """Runs started by this thread inside the block go at SPARE_NICENESS."""
-    SPARE.active = True
-    try:
-        yield
-    finally:
-        SPARE.active = False
-
-
 def run(deck_text, name, folder):
     """Write a deck into `folder`, run ngspice on it, and return its log.
 
@@ -118,10 +99,7 @@ def run(deck_text, name, folder):
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     deck.write_text(deck_text)
-    command = ["ngspice", "-b", deck.name]
-    if getattr(SPARE, "active", False):
-        command = ["nice", "-n", str(SPARE_NICENESS)] + command
-    result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     text = result.stdout + result.stderr
     log.write_text(text)
     if result.returncode != 0:

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from porspread import macro, spice
+from porspread import macro
 from porspread.spice import SimulationError, failure, first_point, whole_code
 
 LOGS = Path(__file__).parent / "cases" / "ngspice_logs"
@@ -115,24 +115,3 @@ def test_held_deck_takes_the_guess_except_where_a_start_value_is_given(monkeypat
     kept = macro.held_deck(8, 255, 2, keep_point=True)
     assert ".save all" in kept and f"write {macro.OPERATING_POINT}" in kept
     assert ".nodeset" not in kept and "write" not in macro.held_deck(8, 255, 2).replace("wrdata", "")
-
-
-def test_spare_runs_go_at_lower_priority_and_others_do_not(tmp_path, monkeypatch):
-    commands = []
-
-    class Done:
-        returncode = 0
-        stdout = "run done\n"
-        stderr = ""
-
-    def fake_run(command, **options):
-        commands.append(command)
-        return Done()
-
-    monkeypatch.setattr(spice.subprocess, "run", fake_run)
-    spice.run("title\n.end\n", "main", tmp_path)
-    with spice.spare_runs():
-        spice.run("title\n.end\n", "spare", tmp_path)
-    spice.run("title\n.end\n", "after", tmp_path)
-    assert commands[0][:2] == ["ngspice", "-b"] and commands[2][:2] == ["ngspice", "-b"]
-    assert commands[1][:3] == ["nice", "-n", str(spice.SPARE_NICENESS)] and commands[1][3] == "ngspice"
