@@ -151,15 +151,15 @@ Spectrum
 The EMI figure is the largest average power at the 5th harmonic in a 100 kHz Gaussian
 resolution bandwidth over whole modulation periods, against the unmodulated clock's
 harmonic. The model gives it with each corner's parameters at the smallest range that the
-held row allows (4.0 ns), where the reduction is 7.772 to 7.777 dB at every corner (CI
-run of commit 2883a20), and 8.3 to 8.9 dB at the dies' own held ranges (``model`` bench
+held row allows (4.0 ns), where the reduction is 7.773 to 7.777 dB at every corner (CI
+run of commit 7764c71), and 8.3 to 8.9 dB at the dies' own held ranges (``model`` bench
 runs recorded in ``doc/design_notes.rst``). A swept peak detector reads about 2.5 dB at 4.0 ns, since it
 catches the instant the modulated clock sweeps through the filter.
 
 .. image:: ramp_delay.png
 
 The ramp bench runs the whole macro with the generator at 500 kHz on the extracted line
-(tt, CI run of commit 2883a20): a stretch held at code 0, the rising half of the
+(tt, CI run of commit 7764c71): a stretch held at code 0, the rising half of the
 profile, and a hold at code 255.
 
 Area
@@ -173,10 +173,10 @@ Area
      - Source
    * - delay line (16 cells, dummies, bias filters, MIM capacitors)
      - 60,959 um2
-     - drawn (``make layout``), ``signoff/delay_line.toml`` (CI run of commit 2883a20)
-   * - generator (``modgen``), 1077 cells
-     - 14,004 um2 of cells at 45.3 % utilisation
-     - routed by ``benches/flow.py`` (CI run of commit 2883a20)
+     - drawn (``make layout``), ``signoff/delay_line.toml`` (CI run of commit 7764c71)
+   * - generator (``modgen``), 1192 cells
+     - 14,884 um2 of cells at 44.9 % utilisation
+     - routed by ``benches/flow.py`` (CI run of commit 7764c71)
    * - input buffer, reference mirror, DAC, output stage
      - not drawn
      - schematic

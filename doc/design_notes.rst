@@ -846,6 +846,85 @@ Cutting the CI's CPU time
   settles with a tail of several hundred nanoseconds (1.3 ps short after 1.1 us at tt),
   and its rising half takes 100 cycles at the fastest rate.
 
+  The CI run of commit 7764c71 (clean clone, ``.ci/run`` with an empty HOME, 8 cores,
+  this design machine) took 3,503 s, 58 minutes: the sign-off rows 2,921 s, the planted
+  faults 499 s, and the rest (pytest, smoke test, drawing, extraction and the line's own
+  configuration) about 80 s. Every figure matched the runs before within the changes
+  named above, and all three faults were caught. Before the changes the ramp bench took
+  43.4, 33.2 and 32.0 CPU minutes at tt, slow and fast on this machine and the model
+  bench 12.5 minutes at tt, in single runs with about seven others beside them. The table
+  gives each bench's CPU minutes in the CI run. The ramp bench's come from its own
+  account of its simulations, the flow's from its own, and those of the benches that
+  started 22 minutes or more into the run from the simulators' process times, read every
+  two seconds. Trim, DAC and duty had finished by then, so theirs are one run at tt each
+  (``signoff sim``, after the CI run, with less on the machine) times their runs.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Bench
+       - Runs
+       - CPU minutes
+       - Longest run
+     * - ramp
+       - 3
+       - 98.6
+       - 36.9 (tt)
+     * - trim
+       - 15
+       - about 76 (5.1 a run at tt)
+       - about 6
+     * - duty
+       - 19
+       - 41 (2.17 a run)
+       - 2.2
+     * - model
+       - 3
+       - 25.2
+       - about 9
+     * - jitter
+       - 5
+       - 27.2
+       - about 6
+     * - DAC
+       - 34
+       - 18 (0.53 a run)
+       - 0.5
+     * - supply
+       - 3
+       - 12.3
+       - about 4
+     * - flow
+       - 1
+       - 8.7 (two threads)
+       - 8.7
+     * - pmos_ratio
+       - 2
+       - 4.0
+       - 2.0
+     * - planted faults (model three times, DAC, logic)
+       - 5
+       - 29.5
+       - about 10
+
+  That is about 340 CPU minutes, against about 310 on the faster machine before the changes. The ramp bench is the longest run and, since signoff
+  starts it only after the 15 trim runs have the cores, it also sets the end of the sign-off
+  rows: its three runs started 7 and 10.5 minutes in and ran 37 to 39 minutes, next to
+  10 to 17 other simulations on the 8 cores. The targets were not all reached on this
+  machine: the longest run (15 CPU minutes), the model bench (5 CPU minutes a corner),
+  all benches and faults (200 CPU minutes) and the wall time (30 minutes) all stay above
+  them. What costs the most is the ramp's own deck (about 290 cycles of the whole core on
+  the fixed step), the 26 trim searches (two to three words of two held points each), and
+  the model bench's seven held points at each corner, run once more at each corner by the
+  planted model fault.
+
+  One more change was tried and dropped. Running the side-by-side simulations at a lower
+  priority (``nice``) was meant to keep them from slowing the ramp runs. In a CI run of it
+  the trim runs' own searches then waited on their lower-priority halves, the ramp runs
+  started later (8 to 12 minutes in) and their searches took 5 to 7 minutes, and after 36
+  minutes it had finished fewer benches than the run above had after 32, so it was stopped
+  and reverted.
+
 Code-255 stretch started at code 0
   The generator's outputs come up only after time zero, so every generator deck solves
   its operating point at code 0, and a deck held at 255 from reset first settles from
@@ -1024,11 +1103,14 @@ Flow traps
      keeps that name.
   4. Port delays count from the clock pin, so the tree's latency (about 0.24 ns at fast)
      counts against input hold. The flow added hold buffers, and the worst hold path at
-     both corners is an input (``hold_code[5]``).
+     both corners was an input (``hold_code[5]``). With the ramp synchroniser (R34) the
+     worst hold path at fast is the reset synchroniser's second flop.
   5. The kit's Liberty (revision 0.1.4) differs from the flow platform's copy (0.1.3) in
      footprint names, so the configuration names the kit's files for synthesis too.
 
   The run gave slack of 0.1197 ns at slow and 0.0667 ns at fast (both hold), setup slack
   of 4.55 and 5.27 ns, no routing violation, 1077 cells and 14,003 um2 of cells, at 232
   to 266 CPU seconds. Timing uses the flow's one nominal extraction at both corners, so the
-  5 % derate is the only margin on wire RC.
+  5 % derate is the only margin on wire RC. With the ramp synchroniser and the load at the
+  lower vertex (R34) the CI run of commit 7764c71 gave 0.1459 ns at slow and 0.0651 ns at
+  fast, no routing violation, and 1192 cells with 14,884 um2 of cells at 44.9 %.

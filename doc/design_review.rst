@@ -186,8 +186,10 @@ stands in ``signoff/pending``.
      - Supply is a 30-cycle run at 500 kHz with the 50 kHz run as ``make supply-long``;
        the ramp's rising half runs at 500 kHz.
      - The timed CI runs (49 minutes on commit 50e515d, 37 minutes on commit e469f25,
-       51 and 47 minutes on commits e185b18 and 2883a20 with every planted fault)
-       and the tables of CPU minutes in ``doc/design_notes.rst``.
+       51 and 47 minutes on commits e185b18 and 2883a20 with every planted fault, and
+       58 minutes on commit 7764c71 on a slower machine, after the cuts of
+       ``doc/design_notes.rst``, Cutting the CI's CPU time) and the tables of CPU minutes
+       in ``doc/design_notes.rst``.
    * - R21
      - A held deck that reads edges in its first microsecond without settled filter start
        values reads a delay up to 170 ps short.
@@ -204,7 +206,8 @@ stands in ``signoff/pending``.
      - A 20 ps grid over the whole ramp deck would take 82 to 98 minutes a corner.
      - serious
      - Rising half at 500 kHz (100 cycles) on the fixed 100 ps step, 22 to 27 CPU
-       minutes a corner on the extracted line.
+       minutes a corner on the extracted line (30.0 to 36.9 in the CI run of commit
+       7764c71, on a slower machine with every core taken).
      - The ramp bench's CPU minutes in the table of ``doc/design_notes.rst``.
    * - R24
      - Duty on the fixed step over 39 runs would cost about 100 CPU minutes.
