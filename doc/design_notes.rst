@@ -852,7 +852,8 @@ Cutting the CI's CPU time
   configuration) about 80 s. Every figure matched the runs before within the changes
   named above, and all three faults were caught. Before the changes the ramp bench took
   43.4, 33.2 and 32.0 CPU minutes at tt, slow and fast on this machine and the model
-  bench 12.5 minutes at tt, in single runs with about seven others beside them. The table
+  bench 12.5 minutes at tt, in single runs with about seven others beside them, and the
+  trim bench 6.9 minutes a run at tt. The table
   gives each bench's CPU minutes in the CI run. The ramp bench's come from its own
   account of its simulations, the flow's from its own, and those of the benches that
   started 22 minutes or more into the run from the simulators' process times, read every
@@ -924,6 +925,19 @@ Cutting the CI's CPU time
   started later (8 to 12 minutes in) and their searches took 5 to 7 minutes, and after 36
   minutes it had finished fewer benches than the run above had after 32, so it was stopped
   and reverted.
+
+DAC bench on six operating points
+  The DAC bench solved 26 operating points, each from scratch by gmin stepping. It now
+  reads every switched element's current from the solution at code 0, where each element
+  steers through its own out switch, and builds the current at code c as the total at
+  code 0 less the elements that code c steers away. Code 255 is still solved directly and
+  shows how far superposition holds (``superposition_lsb``, 0.0004 LSB at tt), and the
+  headroom takes four more points. Taking every element from one solution also keeps the
+  solver's scatter between solutions (up to 0.01 LSB) out of DNL and INL: sample 2 at tt
+  read a DNL of 0.0905 LSB against 0.1003 before, and the headroom figures came out the
+  same. An operating point that ngspice gives up on and replaces by a transient run now
+  fails the bench. A run costs about 0.5 CPU minutes against about 1.8 on this machine,
+  and the planted fault ``cascode_gate_on_vbp`` still reads -56.7 mV.
 
 Code-255 stretch started at code 0
   The generator's outputs come up only after time zero, so every generator deck solves
