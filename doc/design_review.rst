@@ -195,7 +195,7 @@ stands in ``signoff/pending``.
        values reads a delay up to 170 ps short.
      - minor
      - Every deck that reads early edges starts its filters at the running level.
-     - The ``model`` bench's held delays start settled (``macro.held_delay``), and row
+     - The ``model`` bench's held delays start settled (``macro.held_delays``), and row
        ``model_agreement`` compares them with the model: 0.42 to 1.16 % of the range.
    * - R22
      - A bench stopped on the code as signoff hands it ('255.0').

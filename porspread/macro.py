@@ -209,11 +209,6 @@ def held_delays(folder, word, codes, vdd=None, temp=None):
     return {code: HELD[point] for code, point in points.items()}
 
 
-def held_delay(folder, word, code, vdd=None, temp=None):
-    """Delay at one held code, as held_delays gives it."""
-    return held_delays(folder, word, [code], vdd, temp)[code]
-
-
 def run_held(folder, word, code, vdd, temp):
     """One held point in its own folder under `folder`: the kick run, then the held run."""
     level = vdd if vdd is not None else float(spice.signoff_setting("vdd"))
