@@ -939,6 +939,17 @@ DAC bench on six operating points
   fails the bench. A run costs about 0.5 CPU minutes against about 1.8 on this machine,
   and the planted fault ``cascode_gate_on_vbp`` still reads -56.7 mV.
 
+  A DC sweep that steps the code pins from one code to the next does not save the gmin
+  stepping, because Newton fails at every logic flip (even with 1.2 mV steps on one pin).
+  The 21-point transfer carried solver scatter into DNL and INL: at the default tolerances
+  vbp settles only to about 1 uV, which the DAC sources turn into up to 3 nA (0.01 LSB)
+  that differs between solutions. Without mismatch the 21 points read a DNL of 0.0076 LSB
+  at tt, the one-solution method 0.0000, and the same points solved one by one at reltol
+  1e-6 read 0.00002. With mismatch (tt, sample 2) the three read 0.1003, 0.0905 and
+  0.0886 LSB. The superposition figure still compares two solutions and keeps their
+  scatter (0.0004 to 0.0083 LSB). These runs were made with ``signoff sim`` on commit
+  5b74024 against af116dd.
+
 Code-255 stretch started at code 0
   The generator's outputs come up only after time zero, so every generator deck solves
   its operating point at code 0, and a deck held at 255 from reset first settles from
