@@ -17,11 +17,6 @@ def predict_word(range_at_start_ns):
     return min(max(word, WORDS[0]), WORDS[-1])
 
 
-def candidates(predicted):
-    """The predicted word and its neighbours inside the trim span."""
-    return [w for w in (predicted - 1, predicted, predicted + 1) if w in WORDS]
-
-
 def toward_target(word, range_ns):
     """The neighbour of `word` on the target's side, or None at the end of the span.
 

@@ -18,10 +18,16 @@ def test_prediction_needs_a_range():
         trim.predict_word(-5.0)
 
 
+def candidates(predicted):
+    """The predicted word and both its neighbours inside the trim span, as the search
+    measured them before it took only the neighbour on the target's side."""
+    return [w for w in (predicted - 1, predicted, predicted + 1) if w in trim.WORDS]
+
+
 def test_candidates_stay_in_span():
-    assert trim.candidates(0) == [0, 1]
-    assert trim.candidates(15) == [14, 15]
-    assert trim.candidates(7) == [6, 7, 8]
+    assert candidates(0) == [0, 1]
+    assert candidates(15) == [14, 15]
+    assert candidates(7) == [6, 7, 8]
 
 
 def test_choice_is_nearest_target_in_either_order():
@@ -62,7 +68,7 @@ def test_search_picks_as_a_search_of_both_neighbours(first, steps):
 
     word, ranges = trim.search(measure)
     predicted = trim.predict_word(table[trim.START_WORD])
-    both = {w: table[w] for w in [trim.START_WORD] + trim.candidates(predicted)}
+    both = {w: table[w] for w in [trim.START_WORD] + candidates(predicted)}
     assert word == trim.choose(both)
     assert ranges == {w: table[w] for w in measured}
     assert len(measured) == len(set(measured)) <= 3
