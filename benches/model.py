@@ -9,54 +9,11 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from porspread import dac, macro, model, spice  # noqa: E402
+from porspread import bias_filter, dac, macro, model, spice  # noqa: E402
 
 FIT_CODES = (0, 128, 255)
 COMPARE_CODES = (48, 96, 160, 208)
 TRIMMED_RANGE = 5.0e-9
-FILTER_GATES = ("nstarve", "pstarve")
-FILTER_CODES = (0, 128, 255)
-
-
-def filter_deck(word, code):
-    """AC run of the line with static clock inputs, a small current at iout beside the DAC's."""
-    saves = " ".join(f"vm(xline.{gate})" for gate in FILTER_GATES)
-    return f"""porspread line bias filter
-{dac.bias_blocks(word, code)}
-Istep 0 iout dc 0 ac 1
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-ac dec 40 10k 100meg
-wrdata filter.txt {saves}
-echo run done
-.endc
-.end
-"""
-
-
-def time_constant(frequency, magnitude):
-    """First-order time constant from where the response falls 3 dB below its low end."""
-    level = magnitude / magnitude[0]
-    below = np.nonzero(level < 1 / np.sqrt(2))[0]
-    if below.size == 0 or below[0] == 0:
-        raise spice.SimulationError("the filter's response never falls 3 dB inside the sweep")
-    k = below[0]
-    corner = np.exp(np.interp(-1 / np.sqrt(2), -level[k - 1:k + 1], np.log(frequency[k - 1:k + 1])))
-    return 1 / (2 * np.pi * corner)
-
-
-def filter_time_constants(folder, word):
-    """Time constants from iout to each starving gate, keyed by (gate, code)."""
-    columns = [f"vm(xline.{gate})" for gate in FILTER_GATES]
-    taus = {}
-    for code in FILTER_CODES:
-        spice.run(filter_deck(word, code), f"filter_c{code}", folder)
-        table = spice.read_table(Path(folder) / "filter.txt", ["frequency"] + columns)
-        for gate, column in zip(FILTER_GATES, columns):
-            taus[(gate, code)] = time_constant(table["frequency"], table[column])
-    return taus
 
 
 def main():
@@ -67,11 +24,11 @@ def main():
     # the die's own trim word, then the blocks at the corner's supply and temperature
     word, _ = macro.trim_search(folder)
     current, _ = dac.transfer(spice.run(dac.deck(word, with_headroom=False), "dac", folder))
-    taus = filter_time_constants(folder, word)
+    taus = bias_filter.time_constants(folder, word)
     held = macro.held_delays(folder, word, FIT_CODES + COMPARE_CODES, vdd, temp)
 
     # the model's one time constant is the two gates' mean at mid code
-    mid = float(np.mean([taus[(gate, 128)] for gate in FILTER_GATES]))
+    mid = float(np.mean([taus[(gate, 128)] for gate in bias_filter.GATES]))
     corner = model.fit(current, FIT_CODES, [held[code] for code in FIT_CODES], mid)
     error = model.agreement_pct(corner, COMPARE_CODES, [held[code] for code in COMPARE_CODES])
     fit_error = model.agreement_pct(corner, FIT_CODES, [held[code] for code in FIT_CODES])
