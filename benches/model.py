@@ -11,7 +11,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from porspread import bias_filter, dac, macro, model, spice  # noqa: E402
 
-FIT_CODES = (0, 128, 255)
+# The law and its departure pass through the held delays at the fit codes, and the compare
+# codes sit half-way between two of them, where a spline strays furthest.
+FIT_CODES = (0, 16, 32, 64, 80, 112, 128, 144, 176, 192, 224, 240, 255)
 COMPARE_CODES = (48, 96, 160, 208)
 TRIMMED_RANGE = 5.0e-9
 
@@ -25,13 +27,16 @@ def main():
     word, _ = macro.trim_search(folder)
     current, _ = dac.transfer(spice.run(dac.deck(word, with_headroom=False), "dac", folder))
     taus = bias_filter.time_constants(folder, word)
-    held = macro.held_delays(folder, word, FIT_CODES + COMPARE_CODES, vdd, temp)
+    held = macro.held_delays(folder, word, FIT_CODES + COMPARE_CODES, vdd, temp, fixed=True)
 
     # the model's one time constant is the two gates' mean at mid code
     mid = float(np.mean([taus[(gate, 128)] for gate in bias_filter.GATES]))
-    corner = model.fit(current, FIT_CODES, [held[code] for code in FIT_CODES], mid)
+    corner = model.fit(current, FIT_CODES, [held[code] for code in FIT_CODES], mid, departure=True)
     error = model.agreement_pct(corner, COMPARE_CODES, [held[code] for code in COMPARE_CODES])
     fit_error = model.agreement_pct(corner, FIT_CODES, [held[code] for code in FIT_CODES])
+    law = model.fit(current, FIT_CODES, [held[code] for code in FIT_CODES], mid)
+    law_error = model.agreement_pct(law, COMPARE_CODES, [held[code] for code in COMPARE_CODES])
+    departure = 100 * np.ptp(corner.departure) / corner.delay_range
 
     # spectrum at the smallest allowed range, and at the corner's own for information
     worst = corner.with_range(model.EMI_RANGE)
@@ -58,6 +63,8 @@ def main():
         print(f"held_c{code}_ns = {held[code] * 1e9:.4f}  model {float(corner.delay(code)) * 1e9:.4f}")
     print(f"fit_error_pct = {fit_error:.3f}")
     print(f"delay_error_pct = {error:.3f}")
+    print(f"law_error_pct = {law_error:.3f}")
+    print(f"departure_pct = {departure:.3f}")
     print(f"reduction_db = {reduction:.3f}")
     print(f"peak_detector_db = {peak:.3f}")
     print(f"reduction_own_range_db = {own:.3f}")

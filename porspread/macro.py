@@ -18,6 +18,7 @@ PERIOD = 10e-9
 TRTOL = 30
 TRANSIENT = f".options method=gear reltol=1e-3 trtol={TRTOL}"
 MAX_STEP = "100p"
+FIXED_STEP = "100p"
 # ngspice lowers trtol to 1 in any deck with an XSPICE 'A' device, which made the decks
 # with the generator 3.4 times slower than the held ones; 'set xtrtol' keeps them equal.
 KEEP_TRTOL = f"set xtrtol={TRTOL}"
@@ -193,31 +194,36 @@ HELD = {}
 HELD_JOBS = 4
 
 
-def held_delays(folder, word, codes, vdd=None, temp=None):
+def held_delays(folder, word, codes, vdd=None, temp=None, fixed=False):
     """Delays at held codes from the third and fourth rising edges, bias kick cancelled.
 
     Returns a dict of code to delay in seconds. A bench that asks again for the same
-    point gets the first run's delay back.
+    point gets the first run's delay back. With `fixed` the held run takes the fixed
+    FIXED_STEP with truncation-error control off, on which single edges scatter far less.
     """
-    points = {code: (str(folder), word, code, vdd, temp) for code in codes}
+    points = {code: (str(folder), word, code, vdd, temp, fixed) for code in codes}
     wanted = [code for code, point in points.items() if point not in HELD]
     if wanted:
         with ThreadPoolExecutor(max_workers=min(HELD_JOBS, len(wanted))) as pool:
-            delays = pool.map(lambda code: run_held(folder, word, code, vdd, temp), wanted)
+            delays = pool.map(lambda code: run_held(folder, word, code, vdd, temp, fixed), wanted)
             for code, delay in zip(wanted, delays):
                 HELD[points[code]] = delay
     return {code: HELD[point] for code, point in points.items()}
 
 
-def run_held(folder, word, code, vdd, temp):
+def run_held(folder, word, code, vdd, temp, fixed=False):
     """One held point in its own folder under `folder`: the kick run, then the held run."""
     level = vdd if vdd is not None else float(spice.signoff_setting("vdd"))
-    point = Path(folder) / f"held_w{word}_c{code}"
+    point = Path(folder) / f"held_w{word}_c{code}{'_fixed' if fixed else ''}"
     point.mkdir(exist_ok=True)
-    spice.run(held_deck(word, code, 2, vdd, temp, keep_point=True), "kick", point)
-    start = kick_start(point)
-    guess = operating_point(point)
-    spice.run(held_deck(word, code, 5, vdd, temp, start, guess=guess), "held", point)
+    if fixed:
+        start, guess = refined_start(point, word, code, vdd, temp, max_step=FIXED_STEP, fixed=True)
+        spice.run(held_deck(word, code, 5, vdd, temp, start, FIXED_STEP, True, guess), "held", point)
+    else:
+        spice.run(held_deck(word, code, 2, vdd, temp, keep_point=True), "kick", point)
+        start = kick_start(point)
+        guess = operating_point(point)
+        spice.run(held_deck(word, code, 5, vdd, temp, start, guess=guess), "held", point)
     delays = read_delays(point, level)
     if delays.size < 4:
         raise spice.SimulationError(f"only {delays.size} output edges at word {word}, code {code}")
@@ -262,6 +268,11 @@ def running_start(folder, word, code, vdd=None, temp=None, cycles=3, max_step=MA
     stepping as the deck the values are for, because the kick depends on it. A third run
     moved the values by tens of microvolts either way without settling them better.
     """
+    return refined_start(folder, word, code, vdd, temp, cycles, max_step, fixed)[0]
+
+
+def refined_start(folder, word, code, vdd=None, temp=None, cycles=3, max_step=MAX_STEP, fixed=False):
+    """running_start's values, and the operating point as a nodeset for the next run."""
     window = (PERIOD * 1e9, cycles * PERIOD * 1e9)
     spice.run(held_deck(word, code, cycles, vdd, temp, max_step=max_step, fixed=fixed, keep_point=True),
               f"kick_w{word}_c{code}", folder)
@@ -272,7 +283,7 @@ def running_start(folder, word, code, vdd=None, temp=None, cycles=3, max_step=MA
     spice.run(held_deck(word, code, cycles, vdd, temp, start, max_step, fixed, guess),
               f"kick_check_w{word}_c{code}", folder)
     running, _ = gate_means(folder, "edges.txt", *window)
-    return {node: start[node] - (running[node] - resting[node]) for node in FILTERED_GATES}
+    return {node: start[node] - (running[node] - resting[node]) for node in FILTERED_GATES}, guess
 
 
 VVP = ROOT / "build" / "rtl" / "modgen_cosim.vvp"

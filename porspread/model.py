@@ -2,14 +2,18 @@
 
 The line's delay follows the reciprocal law D(c) = D0 + Q / I(c), where I(c) is the DAC's
 output current at code c as the DAC bench's superposition gives it, so the DAC's own
-nonlinearity is in the model. The bias filter smooths the current with one time constant
-before the line sees it. Each output edge is its input edge plus the filtered delay and a
-seeded Gaussian jitter.
+nonlinearity is in the model. The transistors leave that law by about 1 % of the range, and
+the model carries what held delays at more codes measure of that departure, as a function
+of the current. The bias filter smooths the current with one time constant before the line
+sees it. Each output edge is its input edge plus the filtered delay and a seeded Gaussian
+jitter.
 """
 
-from dataclasses import dataclass, replace
+from dataclasses import dataclass, field, replace
 
 import numpy as np
+from scipy.interpolate import CubicSpline
+from scipy.signal import lfilter
 
 from porspread import modgen
 from porspread.edges import WaveformError
@@ -30,50 +34,90 @@ EDGE_JITTER = 3.0045e-12
 
 @dataclass(frozen=True)
 class Corner:
-    """Parameters of one corner: DAC current (A) at every code, reciprocal law, filter, jitter."""
+    """Parameters of one corner: DAC current (A) at every code, reciprocal law, the
+    transistors' departure from it (s, at every code), filter and jitter."""
 
     current: np.ndarray
     fixed_delay: float
     charge: float
     tau: float
     jitter: float = EDGE_JITTER
+    departure: np.ndarray = field(default_factory=lambda: np.zeros(CODES))
 
     def delay(self, code):
         """Held delay at a code, in seconds."""
-        return self.fixed_delay + self.charge / self.current[np.asarray(code)]
+        code = np.asarray(code)
+        return self.fixed_delay + self.charge / self.current[code] + self.departure[code]
+
+    def delay_at_current(self, current):
+        """Delay with the DAC's output at `current`, between codes as well."""
+        current = np.asarray(current, dtype=float)
+        # np.interp wants rising currents, and the current falls with the code
+        departure = np.interp(current, self.current[::-1], self.departure[::-1])
+        return self.fixed_delay + self.charge / current + departure
 
     @property
     def delay_range(self):
         return float(self.delay(CODES - 1) - self.delay(0))
 
     def with_range(self, delay_range):
-        """The same corner with the reciprocal term scaled to another full-code range."""
-        return replace(self, charge=self.charge * delay_range / self.delay_range)
+        """The same corner with the code-dependent delay scaled to another full-code range."""
+        scale = delay_range / self.delay_range
+        return replace(self, charge=self.charge * scale, departure=self.departure * scale)
+
+    def with_current(self, current):
+        """The same line behind another DAC transfer, its departure kept at each code."""
+        return replace(self, current=checked_current(current))
 
     def record(self):
         """The parameters as plain numbers, for a bench's JSON record."""
         return {"current": self.current.tolist(), "fixed_delay": self.fixed_delay,
-                "charge": self.charge, "tau": self.tau, "jitter": self.jitter}
+                "charge": self.charge, "tau": self.tau, "jitter": self.jitter,
+                "departure": self.departure.tolist()}
 
     @classmethod
     def from_record(cls, record):
         """A corner from a record written by `record`, extra keys ignored."""
-        return cls(np.array(record["current"]), record["fixed_delay"], record["charge"],
-                   record["tau"], record["jitter"])
+        departure = np.array(record.get("departure", np.zeros(CODES)), dtype=float)
+        return cls(checked_current(record["current"]), record["fixed_delay"], record["charge"],
+                   record["tau"], record["jitter"], departure)
 
 
-def fit(current, codes, delays, tau, jitter=EDGE_JITTER):
-    """Least-squares D0 and Q of the reciprocal law through held delays at some codes."""
+def checked_current(current):
+    """The DAC current as an array, which must be positive and falling at each of 256 codes."""
     current = np.asarray(current, dtype=float)
     if current.shape != (CODES,) or np.any(current <= 0):
         raise ValueError("the DAC current must be positive at each of the 256 codes")
+    if np.any(np.diff(current) >= 0):
+        raise ValueError("the DAC current must fall with every code")
+    return current
+
+
+def fit(current, codes, delays, tau, jitter=EDGE_JITTER, departure=False):
+    """Least-squares D0 and Q of the reciprocal law through held delays at some codes.
+
+    With `departure`, what the law leaves at those codes is carried too, by a cubic spline
+    in the code through the residuals, so the model passes through every held delay. The
+    codes must then include 0 and 255.
+    """
+    current = checked_current(current)
     codes = np.asarray(codes)
     delays = np.asarray(delays, dtype=float)
     if codes.size < 2 or codes.size != delays.size:
         raise ValueError("the fit needs a delay at two codes or more")
     columns = np.column_stack([np.ones(codes.size), 1 / current[codes]])
     (fixed_delay, charge), *_ = np.linalg.lstsq(columns, delays, rcond=None)
-    return Corner(current, float(fixed_delay), float(charge), tau, jitter)
+    corner = Corner(current, float(fixed_delay), float(charge), tau, jitter)
+    if not departure:
+        return corner
+    order = np.argsort(codes)
+    if codes.size < 4 or codes[order[0]] != 0 or codes[order[-1]] != CODES - 1:
+        raise ValueError("the departure needs held delays at four codes or more, 0 and 255 among them")
+    if np.any(np.diff(codes[order]) == 0):
+        raise ValueError("a code is held twice")
+    residual = delays - corner.delay(codes)
+    spline = CubicSpline(codes[order], residual[order])
+    return replace(corner, departure=spline(np.arange(CODES)))
 
 
 def agreement_pct(corner, codes, delays):
@@ -90,12 +134,8 @@ def filtered_delays(corner, code_sequence):
     """
     target = corner.current[np.asarray(code_sequence)]
     keep = np.exp(-PERIOD / corner.tau)
-    smoothed = np.empty_like(target)
-    level = target[0]
-    for index, value in enumerate(target):
-        level = keep * level + (1 - keep) * value
-        smoothed[index] = level
-    return corner.fixed_delay + corner.charge / smoothed
+    smoothed, _ = lfilter([1 - keep], [1, -keep], target, zi=[keep * target[0]])
+    return corner.delay_at_current(smoothed)
 
 
 def edge_times(delays, jitter=0.0, seed=1):
@@ -106,19 +146,20 @@ def edge_times(delays, jitter=0.0, seed=1):
     return start + delays + noise[0], start + PERIOD / 2 + delays + noise[1]
 
 
-def profile_delays(corner, rate=0, periods=2):
+def profile_delays(corner, rate=0, periods=2, profile=0, steps=None):
     """Filtered delays over whole modulation periods of the generator's profile at `rate`.
 
     One period is run first and dropped, so the filter has settled into the profile.
+    `steps` replaces the generator's tables (see modgen.codes).
     """
     cycles = 4 * modgen.QUARTER[rate]
-    sequence = modgen.codes(rate, (periods + 1) * cycles)
+    sequence = modgen.codes(rate, (periods + 1) * cycles, profile=profile, steps=steps)
     return filtered_delays(corner, sequence)[cycles:]
 
 
-def profile_edges(corner, rate=0, periods=2, seed=1):
+def profile_edges(corner, rate=0, periods=2, seed=1, profile=0, steps=None):
     """Edges of the profile's delays, with the corner's jitter."""
-    return edge_times(profile_delays(corner, rate, periods), corner.jitter, seed)
+    return edge_times(profile_delays(corner, rate, periods, profile, steps), corner.jitter, seed)
 
 
 def largest_period_change(delays):
