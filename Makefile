@@ -20,13 +20,13 @@ $(BUILD)/deps.stamp: requirements.txt
 # generator for ngspice's d_cosim
 rtl: $(BUILD)/rtl/modgen_cosim.vvp
 
-$(BUILD)/rtl/modgen_cosim.vvp: rtl/modgen.sv rtl/modgen_cosim.sv
+$(BUILD)/rtl/modgen_cosim.vvp: rtl/modgen.sv rtl/modgen_cosim.sv rtl/modgen_profiles.svh
 	mkdir -p $(dir $@)
-	iverilog -g2012 -o $@ -s modgen_cosim $^
+	iverilog -g2012 -I rtl -o $@ -s modgen_cosim $(filter %.sv,$^)
 
-$(BUILD)/rtl/modgen_smoke.vvp: rtl/modgen.sv tests/rtl/modgen_smoke.sv
+$(BUILD)/rtl/modgen_smoke.vvp: rtl/modgen.sv tests/rtl/modgen_smoke.sv rtl/modgen_profiles.svh
 	mkdir -p $(dir $@)
-	iverilog -g2012 -o $@ -s modgen_smoke $^
+	iverilog -g2012 -I rtl -o $@ -s modgen_smoke $(filter %.sv,$^)
 
 smoke: $(BUILD)/rtl/modgen_smoke.vvp
 	vvp -n $< | tee $(BUILD)/rtl/smoke.log

@@ -60,7 +60,8 @@ def build(top, source, folder):
     image = folder / f"{top}.vvp"
     log = folder / f"{top}_compile.log"
     image.unlink(missing_ok=True)
-    result = subprocess.run(["iverilog", "-g2012", "-o", str(image), "-s", top, str(DESIGN), str(source)],
+    result = subprocess.run(["iverilog", "-g2012", "-I", str(DESIGN.parent), "-o", str(image), "-s", top,
+                             str(DESIGN), str(source)],
                             capture_output=True, text=True, stdin=subprocess.DEVNULL)
     text = result.stdout + result.stderr
     log.write_text(text)

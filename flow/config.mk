@@ -8,6 +8,7 @@ export DESIGN_NICKNAME = modgen
 export PLATFORM = ihp-sg13g2
 
 export VERILOG_FILES = $(PROJECT_ROOT)/rtl/modgen.sv
+export VERILOG_INCLUDE_DIRS = $(PROJECT_ROOT)/rtl
 export SDC_FILE = $(FLOW_CONFIG_DIR)/modgen.sdc
 export SYNTH_HDL_FRONTEND = slang
 

@@ -10,7 +10,7 @@ set_clock_uncertainty -setup 0.2 [get_clocks clk]
 set_clock_uncertainty -hold 0.05 [get_clocks clk]
 
 # ports
-set inputs [get_ports {rst_n ramp rate[*] hold_code[*]}]
+set inputs [get_ports {rst_n ramp rate[*] hold_code[*] profile[*]}]
 set outputs [get_ports {code[*]}]
 
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]

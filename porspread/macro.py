@@ -321,14 +321,16 @@ def aligned_logic_delay(max_step):
     return LOGIC_DELAY_PS + (step / 2 - SAMPLE_DELAY_PS - LOGIC_DELAY_PS) % step
 
 
-def generator(rate, hold_code, release_ns, ramp_edges_ns, logic_delay_ps=LOGIC_DELAY_PS, marker=False):
+def generator(rate, hold_code, release_ns, ramp_edges_ns, logic_delay_ps=LOGIC_DELAY_PS, marker=False,
+              profile=0):
     """The modulation generator through d_cosim, in front of the core's code pins.
 
     ramp_edges_ns lists the times at which the ramp pin toggles, starting low. The code
     reaches the core through standard-cell buffers, as it would from the generator's flops,
     `logic_delay_ps` after the generator samples its clock. With `marker` set, a bridge
     that drives nothing toggles that long after every clock edge, so every cycle carries
-    the breakpoint of a code change whether the code changes or not.
+    the breakpoint of a code change whether the code changes or not. `profile` is held on
+    the profile pins from time zero, so the generator reads it in reset.
     """
     if not VVP.is_file():
         raise spice.SimulationError(f"{VVP} is missing; run 'make rtl' first")
@@ -338,10 +340,12 @@ def generator(rate, hold_code, release_ns, ramp_edges_ns, logic_delay_ps=LOGIC_D
     for index, at in enumerate(ramp_edges_ns):
         ramp_points.append(f"{at}n {levels[index % 2]}")
         ramp_points.append(f"{at + 0.1:.1f}n {levels[(index + 1) % 2]}")
-    inputs = ["hold7", "hold6", "hold5", "hold4", "hold3", "hold2", "hold1", "hold0",
+    inputs = ["profile2", "profile1", "profile0",
+              "hold7", "hold6", "hold5", "hold4", "hold3", "hold2", "hold1", "hold0",
               "rate1", "rate0", "ramp", "rst_n", "clk_logic"]
     return f"""{bit_sources('hold', hold_code, 8, level)}
 {bit_sources('rate', rate, 2, level)}
+{bit_sources('profile', profile, 3, level)}
 Vrst_n rst_n 0 pwl(0 0 {release_ns}n 0 {release_ns + 0.1:.1f}n {level})
 Vramp ramp 0 pwl({' '.join(ramp_points)})
 
@@ -362,14 +366,14 @@ Rmarker marker 0 1meg
 
 
 def ramp_deck(word, stop_ns, rate, hold_code, release_ns, ramp_edges_ns, saves, vdd=None, temp=None,
-              start=None, max_step=MAX_STEP, fixed=False):
+              start=None, max_step=MAX_STEP, fixed=False, profile=0):
     """Deck of the core driven by the generator, writing clk_in, clk_out and `saves`.
 
     `start` maps filtered gate nodes to their start voltages, `max_step` is the largest
     time step and `fixed` turns truncation-error control off, puts the code changes on the
     grid of that step and marks their breakpoints in every cycle. Without the marker, the
     few extra points of a cycle in which the code changed moved the edge then in the line
-    by up to 3 ps on the 50 ps step.
+    by up to 3 ps on the 50 ps step. `profile` is the generator's profile pin word.
     """
     initial = "\n".join(f".ic v({node})={value:.6f}" for node, value in (start or {}).items())
     delay = aligned_logic_delay(max_step) if fixed else LOGIC_DELAY_PS
@@ -377,7 +381,7 @@ def ramp_deck(word, stop_ns, rate, hold_code, release_ns, ramp_edges_ns, saves, 
 {header()}
 {conditions(vdd, temp)}
 {bit_sources('trim', word, 4, '{vddd}')}
-{generator(rate, hold_code, release_ns, ramp_edges_ns, delay, fixed)}
+{generator(rate, hold_code, release_ns, ramp_edges_ns, delay, fixed, profile)}
 {core_instance()}
 {initial}
 {transient_options(fixed)}

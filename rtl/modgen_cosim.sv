@@ -2,7 +2,7 @@
 `timescale 1ns / 1ps
 
 module modgen_cosim (
-    input  logic [12:0] pins_in,
+    input  logic [15:0] pins_in,
     output logic [7:0]  pins_out
 );
 
@@ -12,6 +12,7 @@ module modgen_cosim (
         .ramp     (pins_in[2]),
         .rate     (pins_in[4:3]),
         .hold_code(pins_in[12:5]),
+        .profile  (pins_in[15:13]),
         .code     (pins_out)
     );
 

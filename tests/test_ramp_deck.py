@@ -1,4 +1,5 @@
 import re
+from pathlib import Path
 
 from porspread import macro
 
@@ -63,3 +64,16 @@ def test_held_deck_takes_the_fixed_stepping(monkeypatch):
     monkeypatch.setattr(macro, "header", lambda: "* header\n")
     assert f"trtol={macro.FIXED_TRTOL:g}" in macro.held_deck(6, 0, 3, max_step="50p", fixed=True)
     assert macro.TRANSIENT in macro.held_deck(6, 0, 3)
+
+
+def test_profile_pins_lead_the_generator_vector(monkeypatch):
+    monkeypatch.setattr(macro, "header", lambda: "* header\n")
+    monkeypatch.setattr(macro, "VVP", Path(__file__))
+    deck = macro.ramp_deck(6, 100.0, 3, 0, 25.0, [45.0], [], profile=3)
+    assert "Vprofile0 profile0 0 {vddd}" in deck and "Vprofile1 profile1 0 {vddd}" in deck
+    assert "Vprofile2 profile2 0 0" in deck
+    vector = re.search(r"^Alogic_in \[([^\]]*)\]", deck, re.M).group(1).split()
+    assert len(vector) == 16 and vector[:3] == ["profile2", "profile1", "profile0"]
+    assert vector[-1] == "clk_logic"
+    plain = macro.ramp_deck(6, 100.0, 3, 0, 25.0, [45.0], [])
+    assert all(f"Vprofile{k} profile{k} 0 0" in plain for k in range(3))

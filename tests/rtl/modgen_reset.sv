@@ -13,6 +13,7 @@ module modgen_reset;
     logic       ramp;
     logic [1:0] rate;
     logic [7:0] hold_code;
+    logic [2:0] profile;
     logic [7:0] code;
 
     bit armed = 1'b0;
@@ -54,13 +55,15 @@ module modgen_reset;
 
     // Assert reset between clock edges with known pins. Arming waits 1 ps so that the
     // zero-time ordering of the pin changes is not counted.
-    task automatic reset_with(input logic [1:0] rate_word, input logic [7:0] held, input logic ramp_level);
+    task automatic reset_with(input logic [1:0] rate_word, input logic [7:0] held, input logic ramp_level,
+                              input logic [2:0] profile_word);
         @(posedge clk);
         #2;
         rst_n = 1'b0;
         rate = rate_word;
         hold_code = held;
         ramp = ramp_level;
+        profile = profile_word;
         #0.001;
         armed = 1'b1;
         resets++;
@@ -72,18 +75,20 @@ module modgen_reset;
     // Reset entered with every other pin unknown, so the clocked reset loads unknowns into
     // the generator, then the pins settle and the reset goes on as usual.
     task automatic reset_from_unknown(input logic rst_level, input logic [1:0] rate_word,
-                                      input logic [7:0] held, input logic ramp_level);
+                                      input logic [7:0] held, input logic ramp_level,
+                                      input logic [2:0] profile_word);
         @(negedge clk);
         armed = 1'b0;
         rst_n = rst_level;
         ramp = 1'bx;
         rate = 2'bxx;
         hold_code = 8'hxx;
+        profile = 3'bxxx;
         repeat (3) @(negedge clk);
         rst_n = 1'b0;
         repeat (3) @(negedge clk);
         from_unknown++;
-        reset_with(rate_word, held, ramp_level);
+        reset_with(rate_word, held, ramp_level, profile_word);
     endtask
 
     initial begin
@@ -94,19 +99,19 @@ module modgen_reset;
     initial begin
         // power-up with every pin unknown
         repeat (4) @(negedge clk);
-        reset_with(2'd0, 8'd90, 1'b1);
+        reset_with(2'd0, 8'd90, 1'b1, 3'd0);
 
         // each rate with ramp high and low
         for (int rate_word = 0; rate_word < 4; rate_word++) begin
-            reset_with(2'(rate_word), 8'(37 * rate_word + 1), 1'b1);
-            reset_with(2'(rate_word), 8'(255 - 60 * rate_word), 1'b0);
-            reset_with(2'(rate_word), 8'd0, 1'b1);
+            reset_with(2'(rate_word), 8'(37 * rate_word + 1), 1'b1, 3'(rate_word + 1));
+            reset_with(2'(rate_word), 8'(255 - 60 * rate_word), 1'b0, 3'(7 - rate_word));
+            reset_with(2'(rate_word), 8'd0, 1'b1, 3'(2 * rate_word));
         end
 
         // reset entered while the pins, and rst_n too, were unknown
-        reset_from_unknown(1'b0, 2'd3, 8'd255, 1'b1);
-        reset_from_unknown(1'bx, 2'd1, 8'd128, 1'b0);
-        reset_from_unknown(1'bx, 2'd2, 8'd0, 1'b1);
+        reset_from_unknown(1'b0, 2'd3, 8'd255, 1'b1, 3'd3);
+        reset_from_unknown(1'bx, 2'd1, 8'd128, 1'b0, 3'd0);
+        reset_from_unknown(1'bx, 2'd2, 8'd0, 1'b1, 3'd4);
 
         armed = 1'b0;
         $display("resets: %0d, %0d of them entered with unknown pins", resets, from_unknown + 1);

@@ -47,6 +47,7 @@ module modgen_tb;
     logic       ramp = 1'b0;
     logic [1:0] rate = 2'd0;
     logic [7:0] hold_code = 8'd0;
+    logic [2:0] profile = 3'd0;
     logic [7:0] code;
 
     modgen dut (.*);

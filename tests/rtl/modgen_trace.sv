@@ -8,6 +8,7 @@ module modgen_trace;
     logic       ramp = 1'b1;
     logic [1:0] rate;
     logic [7:0] hold_code;
+    logic [2:0] profile;
     logic [7:0] code;
     int         cycles;
 
@@ -18,6 +19,7 @@ module modgen_trace;
     initial begin
         if (!$value$plusargs("rate=%d", rate)) $fatal(1, "no +rate");
         if (!$value$plusargs("hold=%d", hold_code)) $fatal(1, "no +hold");
+        if (!$value$plusargs("profile=%d", profile)) $fatal(1, "no +profile");
         if (!$value$plusargs("cycles=%d", cycles)) $fatal(1, "no +cycles");
         repeat (3) @(posedge clk);
         #1 rst_n = 1'b1;
