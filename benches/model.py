@@ -9,13 +9,15 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from porspread import bias_filter, dac, macro, model, spice  # noqa: E402
+from porspread import bias_filter, dac, macro, model, profiles, spice  # noqa: E402
 
 # The law and its departure pass through the held delays at the fit codes, and the compare
 # codes sit half-way between two of them, where a spline strays furthest.
 FIT_CODES = (0, 16, 32, 64, 80, 112, 128, 144, 176, 192, 224, 240, 255)
 COMPARE_CODES = (48, 96, 160, 208)
 TRIMMED_RANGE = 5.0e-9
+# the band rows' ranges besides the corner's own: the ends of what the held row allows
+BAND_RANGES = (4.0e-9, 6.0e-9)
 
 
 def main():
@@ -46,6 +48,18 @@ def main():
     own = model.reduction_db(*model.profile_edges(corner))
     period_change = model.largest_period_change(model.profile_delays(corner.with_range(TRIMMED_RANGE)))
 
+    # every profile at 4.0 ns, and each band's notch at the corner's own range and at 4.0 and 6.0 ns
+    reductions = {name: model.reduction_db(*model.profile_edges(worst, profile=pin))
+                  for name, pin in profiles.PINS.items()}
+    notches = {}
+    for band, pin in profiles.BAND_PINS.items():
+        for label, delay_range in (("own", corner.delay_range),) + tuple(
+                (f"{value * 1e9:.0f}ns", value) for value in BAND_RANGES):
+            rising, falling = model.profile_edges(corner.with_range(delay_range), profile=pin)
+            notches[(band, label)] = profiles.notch_db(*model.harmonic_lines(rising, falling), band)
+    periods = {name: model.largest_period_change(model.profile_delays(corner.with_range(TRIMMED_RANGE), profile=pin))
+               for name, pin in profiles.PINS.items()}
+
     record = {"word": word, "vdd": vdd, "temp": temp, **corner.record(),
               "tau_gates": {f"{gate}_c{code}": tau for (gate, code), tau in taus.items()},
               "held": {str(code): delay for code, delay in held.items()}}
@@ -69,6 +83,15 @@ def main():
     print(f"peak_detector_db = {peak:.3f}")
     print(f"reduction_own_range_db = {own:.3f}")
     print(f"profile_period_ps = {period_change * 1e12:.3f}")
+    for name, value in reductions.items():
+        print(f"reduction_{name}_db = {value:.3f}")
+    for (band, label), value in notches.items():
+        print(f"notch_{band}_{label}_db = {value:.2f}")
+    for name, value in periods.items():
+        print(f"period_{name}_ps = {value * 1e12:.3f}")
+    print(f"profile_reduction_db = {min(reductions.values()):.3f}")
+    print(f"flat_reduction_db = {reductions['flat']:.3f}")
+    print(f"band_notch_db = {min(notches.values()):.2f}")
     return 0
 
 

@@ -11,13 +11,18 @@ seconds rather than the hour that numerical differences would.
 
 import argparse
 import json
+import multiprocessing
+import os
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
-import numpy as np
-from scipy.optimize import minimize
-from scipy.signal import lfilter
+# one thread a process, so designs running side by side give the same numbers as alone
+os.environ.setdefault("OMP_NUM_THREADS", "1")
+
+import numpy as np  # noqa: E402
+from scipy.optimize import minimize  # noqa: E402
+from scipy.signal import lfilter  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
@@ -27,7 +32,7 @@ from porspread import model, modgen, profiles  # noqa: E402
 CORNERS = ROOT / "design" / "corners.json"
 INCLUDE = ROOT / "rtl" / "modgen_profiles.svh"
 
-SEGMENTS = 40
+SEGMENTS = 100
 CYCLES = model.MODULATION_CYCLES
 LENGTH = CYCLES // SEGMENTS
 FRACTION = 2 ** modgen.FRACTION
@@ -44,15 +49,17 @@ BOUND = 10e-12
 # Margins that the continuous design keeps, because rounding the table and the code's
 # own steps take some of them back.
 BOUND_DESIGN = 8.8e-12
-REDUCTION_DESIGN = 5.6
+REDUCTION_DESIGN = 5.4
 
 # the resolution filter's reading, for the reduction at 4.0 ns
 READ_LINES = np.arange(-40, 41)
 READ_CENTRES = np.arange(-1.2e6, 1.2e6 + 1, 5e3)
 READ_WEIGHTS = model.rbw_response(READ_CENTRES[:, None] - READ_LINES[None, :] * LINE_SPACING)
 
-SEED = 20261221
-STARTS = 4
+SEED = 5
+STARTS = 2
+BETAS = (0.5, 2.0, 8.0)
+ITERATIONS = 500
 
 
 @dataclass
@@ -214,15 +221,19 @@ def triangle_steps():
     return np.array([step] * quarter + [-step] * (2 * quarter) + [step] * quarter)
 
 
-def optimise(corners, band, starts=STARTS, seed=SEED, iterations=400):
-    """Continuous steps (codes a cycle squared) of the best of several starts."""
+def optimise(corners, band, starts=STARTS, seed=SEED, iterations=ITERATIONS):
+    """Continuous steps (codes a cycle squared) of the best of several starts.
+
+    The first start is the triangle and the others the triangle with seeded noise. The
+    softened worst case sharpens over BETAS, from an average towards the largest band share.
+    """
     scale = modgen.STEP_BASE / FRACTION
     base = np.linalg.lstsq(CLOSED, triangle_steps(), rcond=None)[0] / scale
     generator = np.random.default_rng(seed)
     best = None
     for start in range(starts):
         x = base + (generator.normal(0, 0.3, base.shape) if start else 0)
-        for beta in (0.5, 2.0):
+        for beta in BETAS:
             design = Design(corners, band, beta)
             result = minimize(lambda y: scaled(design, y, scale), x, jac=True, method="L-BFGS-B",
                               options={"maxiter": iterations})
@@ -272,3 +283,63 @@ def read_corners(path=CORNERS):
     if set(corners) != {"tt", "slow", "fast"}:
         raise ValueError(f"{path} must hold the tt, slow and fast corners")
     return corners, record["source"]
+
+
+# figures of a profile on the generator's integers, through the model as benches use it
+NAMES = {1: "flat", 2: "A", 3: "B", 4: "C"}
+
+
+def figures(corners, pin, steps):
+    """Reduction at 4.0 ns, notch at 4.0, 5.0 and 6.0 ns and the own range, and the period
+    bound, of one integer table at each corner."""
+    tables = {pin: steps}
+    band = NAMES[pin] if pin > 1 else None
+    found = {}
+    for name, corner in corners.items():
+        row = {"reduction_db": model.reduction_db(*model.profile_edges(
+            corner.with_range(model.EMI_RANGE), profile=pin, steps=tables))}
+        if band:
+            for label, delay_range in (("own", corner.delay_range), ("4.0", 4.0e-9), ("5.0", 5.0e-9),
+                                       ("6.0", 6.0e-9)):
+                rising, falling = model.profile_edges(corner.with_range(delay_range), profile=pin, steps=tables)
+                row[f"notch_{label}_db"] = profiles.notch_db(*model.harmonic_lines(rising, falling), band)
+        bounded = replace(corner.with_range(BOUND_RANGE), tau=BOUND_TAU)
+        row["period_ps"] = 1e12 * model.largest_period_change(
+            model.profile_delays(bounded, profile=pin, steps=tables))
+        found[name] = row
+    return found
+
+
+def design_one(arguments):
+    corners, pin = arguments
+    band = NAMES[pin] if pin > 1 else None
+    steps = integer_steps(optimise(list(corners.values()), band))
+    return pin, steps, figures(corners, pin, steps)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--corners", default=str(CORNERS))
+    parser.add_argument("--out", default=str(INCLUDE))
+    parser.add_argument("--jobs", type=int, default=4)
+    arguments = parser.parse_args()
+
+    corners, source = read_corners(arguments.corners)
+    work = [(corners, pin) for pin in NAMES]
+    if arguments.jobs > 1:
+        with multiprocessing.get_context("spawn").Pool(arguments.jobs) as pool:
+            results = pool.map(design_one, work)
+    else:
+        results = [design_one(item) for item in work]
+
+    tables = {}
+    for pin, steps, found in sorted(results):
+        tables[pin] = steps
+        for name, row in found.items():
+            print(f"{NAMES[pin]:>4} {name:>4} " + " ".join(f"{key} {value:.2f}" for key, value in row.items()))
+    Path(arguments.out).write_text(include_text(tables, source))
+    print(f"wrote {arguments.out}")
+
+
+if __name__ == "__main__":
+    main()
