@@ -30,7 +30,7 @@ $(BUILD)/rtl/modgen_smoke.vvp: rtl/modgen.sv tests/rtl/modgen_smoke.sv rtl/modge
 
 smoke: $(BUILD)/rtl/modgen_smoke.vvp
 	vvp -n $< | tee $(BUILD)/rtl/smoke.log
-	grep -q "^7 passed, 0 failed" $(BUILD)/rtl/smoke.log
+	grep -q "^8 passed, 0 failed" $(BUILD)/rtl/smoke.log
 
 pytest: deps
 	$(PYTHON) -m pytest -q tests

@@ -65,6 +65,12 @@ Ports
      - in
      - vddd
      - asynchronous reset of the generator, released on the clock
+   * - profile[2:0]
+     - in
+     - vddd
+     - modulation profile: 0 is the triangle, 1 flat, 2 to 4 exclusion band A, B or C, and
+       5 to 7 play the triangle (asynchronous, synchronised by two flops, taken at the next
+       lower vertex, or at once while rst_n is low)
    * - vdd, vss
      - supply
      -
@@ -85,16 +91,16 @@ Operation
 ---------
 
 While rst_n is low the generator shows hold_code on the DAC, so the line holds a fixed
-delay, and reads rate. After rst_n rises and ramp is high, the generator starts its profile
-at the lower vertex (code 0), taking its first step on the third rising clock edge. If
-hold_code was not 0, it first walks the code down to 0 at one code every 7 cycles. Through
-the bias filter that keeps every period within 0.1 % of the input's in the generator's
-reference model (7.78 ps at a 6.0 ns range, ``logic`` bench). On the extracted line at tt
-the walk's largest single period is 0.060 % (``make review-walk-fine``, 12.5 ps step). At
-50 kHz the code then moves by at most one LSB a cycle and
-spans exactly 0 to 255 in each half period. Dropping ramp freezes the code and both
-accumulators, and raising it again continues the profile from where it stopped. rate is
-read only in reset, because changing it mid-profile would break the parabola. The three
+delay, and reads rate and profile. After rst_n rises and ramp is high, the generator
+starts its profile at the lower vertex (code 0), taking its first step on the third rising
+clock edge. If hold_code was not 0, it first walks the code down to 0 at one code every 7
+cycles. Through the bias filter the walk keeps every period within 0.1 % of the input's in
+the generator's reference model (7.78 ps at a 6.0 ns range, ``logic`` bench). On the
+extracted line at tt the walk's largest single period is 0.060 % (``make
+review-walk-fine``, 12.5 ps step). At 50 kHz the code then moves by at most one LSB a
+cycle and spans exactly 0 to 255 in each half period. Dropping ramp freezes the code and
+both accumulators, and raising it again continues the profile from where it stopped. rate
+is read only in reset, because changing it mid-profile would break the parabola. The three
 faster rates exist for testing (the ramp bench uses 500 kHz).
 
 ramp may change at any time, because it passes a two-flop synchroniser before any logic
@@ -104,17 +110,44 @@ lets edges N and N + 1 step the code, and edge N + 2 is the first to hold it. Th
 synchroniser is cleared with rst_n and fills on the same edges as the reset's own, so
 ramp held high through reset costs no extra cycle at release.
 
-At every lower vertex the generator loads its slope, position, phase counter and quarter
-with their start values (all 0) instead of summing them. A healthy profile reaches exactly
-these values there, so the codes are the same as without the load. The load matters after
-an upset of that state, such as a flipped slope bit, which would otherwise stay in the
-slope for good and make the code drift off the profile until it clips. With the load the
-profile is back on its reference from the next lower vertex, at most one period (20 us at
-50 kHz) later. The ``logic`` bench checks this by flipping one slope bit for one cycle.
+At every lower vertex the generator loads its slope, position, phase counter, quarter,
+segment counter and table index with their start values (all 0) instead of summing them. A
+healthy profile reaches exactly these values there, so the codes are the same as without
+the load. The load matters after an upset of that state, such as a flipped slope bit,
+which would otherwise stay in the slope for good and make the code drift off the profile
+until it clips. With the load the profile is back on its reference from the next lower
+vertex, at most one period (20 us at 50 kHz) later. The ``logic`` bench checks this by
+flipping one slope bit for one cycle.
 
 The line's bias filter smooths each code step. Its lag from the DAC current to the
 starving gates is 138 to 201 ns over corners and codes 0, 128 and 255 (``model`` bench
 AC runs, extracted line, recorded in ``doc/design_notes.rst``).
+
+Profiles
+~~~~~~~~
+
+The profile pins choose the shape of the frequency profile. Profile 0 is the triangle
+described above, and 5 to 7 play it too. Profiles 1 to 4 (flat, and exclusion bands A, B
+and C) are tables that the design script writes into ``rtl/modgen_profiles.svh``. A table
+splits the period into K equal segments, where K divides 200, and gives each segment a
+step at 50 kHz in units of 2^-20 code per cycle squared. In every cycle but the lower
+vertex the generator adds the slope to the position, and the segment's step, scaled by
+(500/N)^2 like the triangle's, to the slope. The code is the position's top bits
+saturated at 0 and 255, as for the triangle. With K = 40 a segment lasts 50 cycles at
+50 kHz and 5 cycles at 500 kHz. The slope register holds 32 codes a cycle and the
+position 8192 codes, well beyond a designed profile's 2 codes a cycle at 50 kHz (20 at
+500 kHz), so neither wraps within a period.
+
+The generator reads profile in reset like rate, and plays that profile from the first
+lower vertex. Outside reset, profile passes a two-flop synchroniser cleared with rst_n,
+and a value is accepted only when two successive synchronised samples agree, so a
+one-cycle glitch or a word caught while its bits change is never taken. A value set
+ahead of rising edge N is accepted at edge N + 3, and one set just after edge N at
+N + 4. The accepted profile starts at the next lower vertex, where every profile starts
+and ends at code 0 with zero slope, so a change makes no step in the code. A value
+accepted on the vertex's own edge waits for the vertex a period later. The ``logic``
+bench checks all 64 changes between the eight pin values, a one-cycle glitch of each bit,
+and changes placed 0.1 ns either side of a clock edge.
 
 Trim
 ~~~~
@@ -174,9 +207,10 @@ Area
    * - delay line (16 cells, dummies, bias filters, MIM capacitors)
      - 60,959 um2
      - drawn (``make layout``), ``signoff/delay_line.toml`` (CI run of commit 7764c71)
-   * - generator (``modgen``), 1192 cells
-     - 14,884 um2 of cells at 44.9 % utilisation
-     - routed by ``benches/flow.py`` (CI run of commit 7764c71)
+   * - generator (``modgen``) with the profile tables, 1445 cells
+     - 18,893 um2 of cells at 45.1 % utilisation
+     - routed by ``benches/flow.py`` (flow bench run of commit a7fb2c8 with the placeholder
+       tables, which repeat the triangle)
    * - input buffer, reference mirror, DAC, output stage
      - not drawn
      - schematic

@@ -1,10 +1,11 @@
-// Smoke test of the generator: span and step at every rate, the walk to code 0, and the freeze.
+// Smoke test of the generator: span and step at every rate, the walk to code 0, the freeze and the tables.
 `timescale 1ns / 1ps
 
 module modgen_smoke;
 
     localparam int WALK_CYCLES = 7;
     localparam int RAMP_LATENCY = 2;
+    localparam int TABLE_STEP_BOUND = 20;
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b0;
@@ -31,11 +32,13 @@ module modgen_smoke;
     endtask
 
     // reset with the given pins, then release on a clock
-    task automatic restart(input logic [1:0] rate_word, input logic [7:0] held, input logic ramp_level);
+    task automatic restart(input logic [1:0] rate_word, input logic [7:0] held, input logic ramp_level,
+                           input logic [2:0] profile_word = 3'd0);
         rst_n = 1'b0;
         rate = rate_word;
         hold_code = held;
         ramp = ramp_level;
+        profile = profile_word;
         repeat (3) @(posedge clk);
         #1 rst_n = 1'b1;
         repeat (2) @(posedge clk);
@@ -148,6 +151,37 @@ module modgen_smoke;
                         FREEZE_CYCLES, frozen, moved, mismatches));
     endtask
 
+    // profiles 1 to 4 at 500 kHz: every code known, code 0 at each lower vertex
+    task automatic run_tables();
+        int unknown;
+        int off_vertex;
+        int largest_step;
+        int previous;
+        int change;
+        unknown = 0;
+        off_vertex = 0;
+        largest_step = 0;
+        for (int profile_word = 1; profile_word <= 4; profile_word++) begin
+            restart(2'd3, 8'd0, 1'b1, 3'(profile_word));
+            previous = 0;
+            for (int step = 1; step <= 400; step++) begin
+                @(posedge clk);
+                #1;
+                if ($isunknown(code)) begin
+                    unknown++;
+                end else begin
+                    change = int'(code) > previous ? int'(code) - previous : previous - int'(code);
+                    if (change > largest_step) largest_step = change;
+                    previous = code;
+                end
+                if (step % 200 == 0 && code !== 8'd0) off_vertex++;
+            end
+        end
+        check(unknown == 0 && off_vertex == 0 && largest_step <= TABLE_STEP_BOUND,
+              $sformatf("tables at rate 3: %0d unknown codes, %0d vertices off code 0, largest step %0d (bound %0d)",
+                        unknown, off_vertex, largest_step, TABLE_STEP_BOUND));
+    endtask
+
     initial begin
         run_rate(2'd0, 500, 1);
         run_rate(2'd1, 250, 2);
@@ -156,6 +190,7 @@ module modgen_smoke;
         run_walk(8'd20);
         run_walk(8'd255);
         run_freeze();
+        run_tables();
         $display("%0d passed, %0d failed", passed, failures);
         $finish;
     end

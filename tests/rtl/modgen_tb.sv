@@ -1,13 +1,21 @@
-// Self-checking testbench of the modulation generator against a closed-form reference model.
+// Self-checking testbench of the modulation generator against its own reference model.
 `timescale 1ns / 1ps
 
 module modgen_tb;
+
+    // table data only; the model sums the tables itself
+    `include "modgen_profiles.svh"
 
     // reference profile, in codes of 2^-FRACTION
     localparam int     FRACTION = 20;
     localparam longint STEP_BASE = 1070;
     localparam int     WALK_CYCLES = 7;
     localparam longint TOP = 64'sd256 <<< FRACTION;
+    localparam int     LONGEST_PERIOD = 2000;
+
+    // A designed profile may slope by up to 2 codes a cycle at 50 kHz, and ten times that at
+    // 500 kHz, where the table steps are scaled by 100 on a tenth of the segment length.
+    localparam int TABLE_SLOPE_CODES = 2;
 
     // delay law and bias filter for the period bound
     localparam real CYCLE_NS = 10.0;
@@ -21,12 +29,16 @@ module modgen_tb;
 
     // ramp synchronizer, and ramp changes placed this close to a rising edge
     localparam int  RAMP_LATENCY = 2;
+    // A profile set ahead of edge N leaves the synchronizer at edge N + 1 and is accepted
+    // at N + 3, once the next sample agrees.
+    localparam int  PROFILE_LATENCY = 3;
+    localparam int  CHANGE_TAIL = 200;
     localparam real EDGE_MARGIN_NS = 0.1;
     localparam int  EDGE_WINDOW = 6;
     localparam int  EDGE_PAUSE = 4;
 
     localparam int unsigned SEED = 32'h2f6b_91c3;
-    localparam int WATCHDOG_CYCLES = 200000;
+    localparam int WATCHDOG_CYCLES = 1000000;
     localparam int REPORTED = 5;
 
     // check groups
@@ -39,8 +51,11 @@ module modgen_tb;
     localparam int PERIOD = 6;
     localparam int UPSET = 7;
     localparam int LATENCY = 8;
-    localparam int COVERAGE = 9;
-    localparam int GROUPS = 10;
+    localparam int PROFILE = 9;
+    localparam int CHANGE = 10;
+    localparam int GLITCH = 11;
+    localparam int COVERAGE = 12;
+    localparam int GROUPS = 13;
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b0;
@@ -59,6 +74,8 @@ module modgen_tb;
     int ramp_toggles = 0;
     int hold_changes = 0;
     int rate_changes = 0;
+    int profile_changes = 0;
+    int profile_glitches = 0;
     real profile_peak_ps = 0.0;
     real walk_peak_ps = 0.0;
 
@@ -69,11 +86,22 @@ module modgen_tb;
     int     model_rate = 0;
     longint model_ramp_cycles = 0;
 
+    // model of the profile pin: synchronizer, last sample, accepted and playing profile
+    int     model_profile_sync [2] = '{0, 0};
+    int     model_profile_seen = 0;
+    int     model_profile_accepted = 0;
+    int     model_profile_active = 0;
+
+    // position after k steps of each table profile, summed from the tables below
+    longint table_position [5][4][LONGEST_PERIOD];
+
     // one entry per running cycle, with negative steps during the walk
     bit     checking = 1'b0;
     int     trace_code [$];
     longint trace_steps [$];
     longint trace_position [$];
+    int     trace_active [$];
+    int     trace_accepted [$];
 
     // upset window, from the injected cycle to the next lower vertex
     bit     upset_open = 1'b0;
@@ -113,6 +141,46 @@ module modgen_tb;
         return STEP_BASE * ratio * ratio;
     endfunction
 
+    function automatic bit is_table(input int profile_word);
+        return profile_word >= 1 && profile_word <= 4;
+    endfunction
+
+    // Each step adds the slope of the cycles before it to the position, and then the
+    // segment's step, scaled like the triangle's, to the slope.
+    task automatic sum_tables();
+        longint period;
+        longint length;
+        longint scale;
+        longint position;
+        longint slope;
+        for (int profile_word = 1; profile_word <= 4; profile_word++) begin
+            for (int rate_word = 0; rate_word < 4; rate_word++) begin
+                period = 4 * quarter_cycles(rate_word);
+                length = period / PROFILE_SEGMENTS;
+                scale = slope_step(rate_word) / STEP_BASE;
+                position = 0;
+                slope = 0;
+                for (longint k = 0; k < period; k++) begin
+                    table_position[profile_word][rate_word][k] = position;
+                    position += slope;
+                    slope += scale * longint'(profile_step(3'(profile_word), 8'(k / length)));
+                end
+            end
+        end
+    endtask
+
+    // code steps a cycle allowed at a rate
+    function automatic int step_bound(input int profile_word, input int rate_word);
+        if (is_table(profile_word))
+            return TABLE_SLOPE_CODES * 500 / int'(quarter_cycles(rate_word));
+        case (rate_word)
+            0:       return 1;
+            1:       return 2;
+            2:       return 3;
+            default: return 6;
+        endcase
+    endfunction
+
     // The slope is a triangle of period 4N starting at 0 at the lower vertex, so the position
     // after k cycles is a parabola about the nearer vertex. The position of a cycle includes
     // the slope of the cycles before it only, which is where the k - 1 and k + 1 come from.
@@ -127,6 +195,13 @@ module modgen_tb;
         else if (k <= 2 * n) return s * n * n - s * (2 * n - k) * (2 * n - k + 1) / 2;
         else if (k <= 3 * n) return s * n * n - s * (k - 2 * n) * (k - 2 * n - 1) / 2;
         else                 return s * (4 * n - k) * (4 * n - k + 1) / 2;
+    endfunction
+
+    // profiles 5 to 7 play the triangle
+    function automatic longint model_position(input int profile_word, input int rate_word,
+                                              input longint steps);
+        if (!is_table(profile_word)) return profile_position(rate_word, steps);
+        return table_position[profile_word][rate_word][steps % (4 * quarter_cycles(rate_word))];
     endfunction
 
     function automatic int saturate(input longint position);
@@ -148,28 +223,48 @@ module modgen_tb;
     function automatic int expected_code();
         if (!model_running()) return int'(hold_code);
         if (model_steps() < 0) return model_hold - int'(model_ramp_cycles / WALK_CYCLES);
-        return saturate(profile_position(model_rate, model_steps()));
+        return saturate(model_position(model_profile_active, model_rate, model_steps()));
     endfunction
 
     // The model reads the pins at the rising edge, and the comparison waits 2 ns for the
-    // generator's outputs to settle. hold_code and rate are still read on the two edges
-    // after rst_n rises, because the generator releases its reset through a two-stage
+    // generator's outputs to settle. hold_code, rate and profile are still read on the two
+    // edges after rst_n rises, because the generator releases its reset through a two-stage
     // synchronizer. ramp passes two more stages, cleared in reset, so a step follows the
-    // ramp level read two edges earlier.
+    // ramp level read two edges earlier. profile passes two stages too, and a sample that
+    // equals the one before is accepted. The accepted profile starts to play at the next
+    // lower vertex, which is the step that completes a period.
     always @(posedge clk) begin
+        int pin;
+        pin = int'(profile);
         if (rst_n !== 1'b1) begin
             model_sync = 0;
             model_ramp_sync = 2'b00;
+            model_profile_sync = '{0, 0};
+            model_profile_seen = pin;
+            model_profile_accepted = pin;
+            model_profile_active = pin;
         end else begin
             if (model_sync < 2) begin
                 model_hold = int'(hold_code);
                 model_rate = int'(rate);
                 model_ramp_cycles = 0;
                 model_sync++;
-            end else if (model_ramp_sync[1]) begin
-                model_ramp_cycles++;
+                model_profile_seen = pin;
+                model_profile_accepted = pin;
+                model_profile_active = pin;
+            end else begin
+                if (model_ramp_sync[1]) begin
+                    model_ramp_cycles++;
+                    if (model_steps() > 0 && model_steps() % (4 * quarter_cycles(model_rate)) == 0)
+                        model_profile_active = model_profile_accepted;
+                end
+                if (model_profile_sync[1] == model_profile_seen)
+                    model_profile_accepted = model_profile_seen;
+                model_profile_seen = model_profile_sync[1];
             end
             model_ramp_sync = {model_ramp_sync[0], ramp === 1'b1};
+            model_profile_sync[1] = model_profile_sync[0];
+            model_profile_sync[0] = pin;
         end
         #2 check_cycle();
     end
@@ -189,9 +284,17 @@ module modgen_tb;
             $display("FAIL at %0d ns: code %0d, model %0d (hold %0d, rate %0d, %0d ramp cycles)",
                      $time, code, expected, model_hold, model_rate, model_ramp_cycles);
         if (model_running()) begin
+            if (report(PROFILE, dut.profile_active === 3'(model_profile_active)
+                                && dut.profile_accepted === 3'(model_profile_accepted)))
+                $display("FAIL at %0d ns: profile %0d playing and %0d accepted, model %0d and %0d",
+                         $time, dut.profile_active, dut.profile_accepted, model_profile_active,
+                         model_profile_accepted);
             trace_code.push_back($isunknown(code) ? -1 : int'(code));
             trace_steps.push_back(model_steps());
-            trace_position.push_back(model_steps() < 0 ? 0 : profile_position(model_rate, model_steps()));
+            trace_position.push_back(model_steps() < 0 ? 0
+                                     : model_position(model_profile_active, model_rate, model_steps()));
+            trace_active.push_back($isunknown(dut.profile_active) ? -1 : int'(dut.profile_active));
+            trace_accepted.push_back($isunknown(dut.profile_accepted) ? -1 : int'(dut.profile_accepted));
         end
     endtask
 
@@ -202,20 +305,31 @@ module modgen_tb;
     endtask
 
     // reset with the given pins, release, and wait out the release synchronizer
-    task automatic restart(input int rate_word, input int held, input bit ramp_level);
+    task automatic restart(input int rate_word, input int held, input bit ramp_level,
+                           input int profile_word);
         @(negedge clk);
         checking = 1'b1;
         rst_n = 1'b0;
         rate = 2'(rate_word);
         hold_code = 8'(held);
         ramp = ramp_level;
+        profile = 3'(profile_word);
         cycles(3);
         trace_code.delete();
         trace_steps.delete();
         trace_position.delete();
+        trace_active.delete();
+        trace_accepted.delete();
         rst_n = 1'b1;
         cycles(2);
     endtask
+
+    // index of the trace entry at a step, or -1
+    function automatic int entry_at(input longint steps);
+        for (int index = 0; index < trace_steps.size(); index++)
+            if (trace_steps[index] == steps) return index;
+        return -1;
+    endfunction
 
     // trace analysis
 
@@ -280,14 +394,17 @@ module modgen_tb;
 
     // cases
 
-    // three whole periods from the vertex: span, saturation, step bound and period bound
-    task automatic whole_periods(input int rate_word, input int step_bound);
+    // Three whole periods from the vertex: span, saturation, step bound and period bound.
+    // A table profile need not reach code 255 nor stay off the saturation, but it must
+    // come back to code 0 each period.
+    task automatic whole_periods(input int rate_word, input int profile_word);
         longint quarter;
+        int bound;
         int low;
         int high;
-        int change;
         quarter = quarter_cycles(rate_word);
-        restart(rate_word, 0, 1'b1);
+        bound = step_bound(profile_word, rate_word);
+        restart(rate_word, 0, 1'b1, profile_word);
         cycles(int'(12 * quarter));
 
         for (int period = 0; period < 3; period++) begin
@@ -301,33 +418,49 @@ module modgen_tb;
                 end
             end
             if (report(SPAN, low == 0))
-                $display("FAIL rate %0d, period %0d: lowest code %0d", rate_word, period, low);
-            if (report(SPAN, high == 255))
-                $display("FAIL rate %0d, period %0d: highest code %0d", rate_word, period, high);
+                $display("FAIL rate %0d, profile %0d, period %0d: lowest code %0d", rate_word,
+                         profile_word, period, low);
+            if (!is_table(profile_word) && report(SPAN, high == 255))
+                $display("FAIL rate %0d, profile %0d, period %0d: highest code %0d", rate_word,
+                         profile_word, period, high);
         end
 
-        for (int index = 0; index < trace_code.size(); index++) begin
-            if (report(RANGE, trace_position[index] >= 0 && trace_position[index] < TOP))
-                $display("FAIL rate %0d: unsaturated position %0d codes", rate_word,
-                         trace_position[index] >>> FRACTION);
-            if (index > 0) begin
-                change = trace_code[index] - trace_code[index - 1];
-                if (change < 0) change = -change;
-                if (report(STEP, trace_code[index] >= 0 && change <= step_bound))
-                    $display("FAIL rate %0d: step of %0d codes at code %0d (bound %0d)",
-                             rate_word, change, trace_code[index], step_bound);
-            end
-        end
+        check_steps(rate_word, bound, $sformatf("profile %0d", profile_word));
+        for (int index = 0; index < trace_code.size(); index++)
+            if (!is_table(profile_word)
+                    && report(RANGE, trace_position[index] >= 0 && trace_position[index] < TOP))
+                $display("FAIL rate %0d, profile %0d: unsaturated position %0d codes", rate_word,
+                         profile_word, trace_position[index] >>> FRACTION);
 
         judge_periods(rate_word, 0);
     endtask
 
-    // ramp and hold_code toggled at seeded random cycles
+    // every code known and within the step bound of the one before
+    task automatic check_steps(input int rate_word, input int bound, input string what);
+        int change;
+        for (int index = 1; index < trace_code.size(); index++) begin
+            change = trace_code[index] - trace_code[index - 1];
+            if (change < 0) change = -change;
+            if (report(STEP, trace_code[index] >= 0 && change <= bound))
+                $display("FAIL rate %0d, %s: step of %0d codes at code %0d (bound %0d)",
+                         rate_word, what, change, trace_code[index], bound);
+        end
+    endtask
+
+    // ramp, hold_code and profile toggled at seeded random cycles; half of the profile
+    // changes are one-cycle glitches of one bit
     task automatic random_toggles(input int rate_word, input int held, input bit ramp_level,
                                   input int length, input int odds);
-        restart(rate_word, held, ramp_level);
+        bit [2:0] restore;
+        bit       glitching;
+        glitching = 1'b0;
+        restart(rate_word, held, ramp_level, random_below(8));
         repeat (length) begin
             @(negedge clk);
+            if (glitching) begin
+                profile = restore;
+                glitching = 1'b0;
+            end
             if (random_below(odds) == 0) begin
                 ramp = !ramp;
                 ramp_toggles++;
@@ -336,18 +469,30 @@ module modgen_tb;
                 hold_code = 8'(random_below(256));
                 hold_changes++;
             end
+            if (random_below(4 * odds) == 0) begin
+                if (random_below(2) == 0) begin
+                    profile = 3'(random_below(8));
+                    profile_changes++;
+                end else begin
+                    restore = profile;
+                    profile = profile ^ (3'd1 << random_below(3));
+                    glitching = 1'b1;
+                    profile_glitches++;
+                end
+            end
         end
+        if (glitching) profile = restore;
         judge_periods(rate_word, held);
     endtask
 
     // from a held code with ramp high: one code down every WALK_CYCLES cycles, then the profile
-    task automatic walk_from(input int held, input int rate_word);
+    task automatic walk_from(input int held, input int rate_word, input int profile_word);
         int previous;
         int since_change;
         int steps;
         int wrong;
         int last;
-        restart(rate_word, held, 1'b1);
+        restart(rate_word, held, 1'b1, profile_word);
         cycles(WALK_CYCLES * held + int'(4 * quarter_cycles(rate_word)));
 
         previous = trace_code[0];
@@ -381,7 +526,7 @@ module modgen_tb;
         int repeats;
         quarter = quarter_cycles(read_rate);
         period = 4 * quarter;
-        restart(read_rate, 0, 1'b1);
+        restart(read_rate, 0, 1'b1, 0);
         for (int cycle = 0; cycle < 3 * period; cycle++) begin
             @(negedge clk);
             if (cycle % 29 == 3) begin
@@ -417,11 +562,12 @@ module modgen_tb;
     // One bit of the slope register is flipped from the testbench for one cycle. The code
     // must leave the model before the next lower vertex, which shows that the upset took,
     // and follow the model exactly from that vertex on.
-    task automatic slope_upset(input int rate_word, input int at_step, input int bit_index);
+    task automatic slope_upset(input int rate_word, input int at_step, input int bit_index,
+                               input int profile_word);
         longint period;
         int     model_failures;
         period = 4 * quarter_cycles(rate_word);
-        restart(rate_word, 0, 1'b1);
+        restart(rate_word, 0, 1'b1, profile_word);
         cycles(at_step);
 
         model_failures = failed[MODEL];
@@ -429,12 +575,12 @@ module modgen_tb;
         upset_until = (at_step / period + 1) * period;
         departures = 0;
         upset_open = 1'b1;
-        dut.slope = dut.slope ^ (24'sd1 <<< bit_index);
+        dut.slope = dut.slope ^ (26'sd1 <<< bit_index);
         cycles(int'(upset_until - at_step + 2 * period));
         upset_open = 1'b0;
 
-        $display("slope upset: bit %0d at rate %0d, step %0d: %0d cycles off the model up to the vertex at step %0d",
-                 bit_index, rate_word, at_step, departures, upset_until);
+        $display("slope upset: bit %0d at rate %0d, profile %0d, step %0d: %0d cycles off the model up to the vertex at step %0d",
+                 bit_index, rate_word, profile_word, at_step, departures, upset_until);
         if (report(UPSET, departures > 0))
             $display("FAIL upset of slope bit %0d at rate %0d, step %0d: the code never left the model",
                      bit_index, rate_word, at_step);
@@ -508,7 +654,7 @@ module modgen_tb;
 
     // both placements, dropping and raising, then the model over a whole period
     task automatic ramp_edges(input int rate_word, input int at_step);
-        restart(rate_word, 0, 1'b1);
+        restart(rate_word, 0, 1'b1, 0);
         cycles(at_step);
         ramp_near_edge(rate_word, 1'b0, 1'b0);
         cycles(EDGE_PAUSE);
@@ -518,6 +664,110 @@ module modgen_tb;
         cycles(EDGE_PAUSE);
         ramp_near_edge(rate_word, 1'b1, 1'b0);
         cycles(int'(4 * quarter_cycles(rate_word)));
+    endtask
+
+    // The profile pin is set to another value at a seeded step of the first period. The
+    // generator must play the first profile up to the lower vertex that ends the period and
+    // the new one from there, within the step bound of both and the period bound.
+    task automatic profile_change(input int rate_word, input int from_profile, input int to_profile);
+        longint period;
+        int     at_step;
+        int     wrong;
+        int     bound;
+        period = 4 * quarter_cycles(rate_word);
+        at_step = 1 + random_below(int'(period) - PROFILE_LATENCY - 3);
+        restart(rate_word, 0, 1'b1, from_profile);
+        cycles(at_step);
+        profile = 3'(to_profile);
+        profile_changes++;
+        cycles(int'(period) - at_step + CHANGE_TAIL);
+
+        wrong = 0;
+        for (int index = 0; index < trace_steps.size(); index++)
+            if (trace_active[index] != (trace_steps[index] < period ? from_profile : to_profile)) wrong++;
+        if (report(CHANGE, wrong == 0 && trace_steps[trace_steps.size() - 1] > period))
+            $display("FAIL profile %0d to %0d at rate %0d, set at step %0d: %0d cycles off the vertex at step %0d",
+                     from_profile, to_profile, rate_word, at_step, wrong, period);
+
+        bound = step_bound(from_profile, rate_word);
+        if (step_bound(to_profile, rate_word) > bound) bound = step_bound(to_profile, rate_word);
+        check_steps(rate_word, bound, $sformatf("profile %0d to %0d", from_profile, to_profile));
+        judge_periods(rate_word, 0);
+    endtask
+
+    // The profile is set EDGE_MARGIN_NS before or after the rising edge that takes the step
+    // PROFILE_LATENCY + 1 steps ahead of the vertex. Set before, it is accepted on the step
+    // before the vertex and plays from that vertex; set after, it is accepted at the vertex
+    // and waits a whole period. With `skewed`, only bit 0 is set before the edge and the
+    // others after it, so that edge reads a word that is neither.
+    task automatic profile_near_edge(input int rate_word, input int from_profile, input int to_profile,
+                                     input bit after_edge, input bit skewed);
+        longint period;
+        longint vertex_step;
+        longint accepted_step;
+        longint wanted_accept;
+        int     wrong;
+        int     strays;
+        int     index;
+        period = 4 * quarter_cycles(rate_word);
+        restart(rate_word, 0, 1'b1, from_profile);
+        cycles(int'(period) - PROFILE_LATENCY - 2);
+
+        if (!after_edge || skewed) begin
+            #(CYCLE_NS / 2.0 - EDGE_MARGIN_NS);
+            if (skewed) profile[0] = to_profile[0];
+            else        profile = 3'(to_profile);
+        end
+        @(posedge clk);
+        if (after_edge || skewed) begin
+            #(EDGE_MARGIN_NS);
+            profile = 3'(to_profile);
+        end
+        profile_changes++;
+        cycles(int'(2 * period) + 2);
+
+        wanted_accept = period - 1;
+        vertex_step = period;
+        if (after_edge || skewed) begin
+            wanted_accept = period;
+            vertex_step = 2 * period;
+        end
+        accepted_step = -1;
+        strays = 0;
+        wrong = 0;
+        for (index = 0; index < trace_steps.size(); index++) begin
+            if (accepted_step < 0 && trace_accepted[index] == to_profile) accepted_step = trace_steps[index];
+            if (trace_accepted[index] != from_profile && trace_accepted[index] != to_profile) strays++;
+            if (trace_active[index] != (trace_steps[index] < vertex_step ? from_profile : to_profile)) wrong++;
+        end
+        if (report(LATENCY, accepted_step == wanted_accept && strays == 0 && wrong == 0))
+            $display("FAIL profile %0d to %0d set %.1f ns %s an edge%s at rate %0d: accepted at step %0d (wanted %0d), %0d other words accepted, %0d cycles off the vertex at step %0d",
+                     from_profile, to_profile, EDGE_MARGIN_NS, after_edge ? "after" : "before",
+                     skewed ? " with bit 0 ahead" : "", rate_word, accepted_step, wanted_accept,
+                     strays, wrong, vertex_step);
+    endtask
+
+    // one bit of the profile flipped for one cycle at a seeded step; nothing may be accepted
+    task automatic profile_glitch(input int rate_word, input int profile_word, input int bit_index);
+        longint period;
+        int     at_step;
+        int     wrong;
+        period = 4 * quarter_cycles(rate_word);
+        at_step = 1 + random_below(int'(period) - 2);
+        restart(rate_word, 0, 1'b1, profile_word);
+        cycles(at_step);
+        profile[bit_index] = !profile[bit_index];
+        cycles(1);
+        profile[bit_index] = !profile[bit_index];
+        profile_glitches++;
+        cycles(int'(2 * period) - at_step);
+
+        wrong = 0;
+        for (int index = 0; index < trace_steps.size(); index++)
+            if (trace_accepted[index] != profile_word || trace_active[index] != profile_word) wrong++;
+        if (report(GLITCH, wrong == 0 && trace_steps[trace_steps.size() - 1] > period))
+            $display("FAIL profile %0d with bit %0d flipped for one cycle at rate %0d, step %0d: %0d cycles off it",
+                     profile_word, bit_index, rate_word, at_step, wrong);
     endtask
 
     // a run that stops early must not reach the summary
@@ -533,11 +783,12 @@ module modgen_tb;
             failed[group] = 0;
         end
 
-        // whole periods at every rate
-        whole_periods(0, 1);
-        whole_periods(1, 2);
-        whole_periods(2, 3);
-        whole_periods(3, 6);
+        sum_tables();
+
+        // whole periods of every profile at every rate
+        for (int profile_word = 0; profile_word < 8; profile_word++)
+            for (int rate_word = 0; rate_word < 4; rate_word++)
+                whole_periods(rate_word, profile_word);
 
         // random ramp and hold_code toggles
         random_toggles(0, 0, 1'b1, 6000, 20);
@@ -546,11 +797,13 @@ module modgen_tb;
         random_toggles(3, 45, 1'b1, 3000, 12);
 
         // walks to the vertex
-        walk_from(255, 0);
-        walk_from(255, 3);
-        walk_from(1, 0);
-        walk_from(128, 2);
-        walk_from(200, 1);
+        walk_from(255, 0, 0);
+        walk_from(255, 3, 0);
+        walk_from(1, 0, 0);
+        walk_from(128, 2, 0);
+        walk_from(200, 1, 0);
+        walk_from(90, 0, 3);
+        walk_from(255, 3, 4);
 
         // rate changes outside reset
         rate_ignored(0, 3);
@@ -564,10 +817,30 @@ module modgen_tb;
         ramp_edges(2, 50);
 
         // single-cycle upsets of the slope
-        slope_upset(0, 700, 12);
-        slope_upset(0, 1850, 23);
-        slope_upset(3, 30, 20);
-        slope_upset(1, 400, 11);
+        slope_upset(0, 700, 12, 0);
+        slope_upset(0, 1850, 23, 0);
+        slope_upset(3, 30, 20, 0);
+        slope_upset(1, 400, 11, 0);
+        slope_upset(0, 1200, 18, 2);
+        slope_upset(3, 100, 21, 4);
+
+        // every profile changed to every other outside reset, at 50 kHz for the period bound
+        for (int from_profile = 0; from_profile < 8; from_profile++)
+            for (int to_profile = 0; to_profile < 8; to_profile++)
+                profile_change(0, from_profile, to_profile);
+
+        // profile changed close to a clock edge, and a change caught half-way
+        profile_near_edge(3, 0, 3, 1'b0, 1'b0);
+        profile_near_edge(3, 0, 3, 1'b1, 1'b0);
+        profile_near_edge(2, 4, 1, 1'b0, 1'b0);
+        profile_near_edge(2, 4, 1, 1'b1, 1'b0);
+        profile_near_edge(3, 3, 4, 1'b0, 1'b1);
+        profile_near_edge(3, 6, 1, 1'b0, 1'b1);
+
+        // one-cycle glitches of each bit from every profile
+        for (int profile_word = 0; profile_word < 8; profile_word++)
+            for (int bit_index = 0; bit_index < 3; bit_index++)
+                profile_glitch(3, profile_word, bit_index);
 
         @(negedge clk);
         checking = 1'b0;
@@ -591,9 +864,13 @@ module modgen_tb;
         $display("period bound: %0d cycles, %0d over %.1f ps", checks[PERIOD], failed[PERIOD],
                  PERIOD_BOUND_PS);
         $display("upset: %0d checks, %0d failed", checks[UPSET], failed[UPSET]);
-        $display("ramp latency: %0d checks, %0d failed", checks[LATENCY], failed[LATENCY]);
+        $display("ramp and profile latency: %0d checks, %0d failed", checks[LATENCY], failed[LATENCY]);
+        $display("profile against the model: %0d cycles, %0d failed", checks[PROFILE], failed[PROFILE]);
+        $display("profile changes at the vertex: %0d checks, %0d failed", checks[CHANGE], failed[CHANGE]);
+        $display("profile glitches: %0d checks, %0d failed", checks[GLITCH], failed[GLITCH]);
         $display("coverage: %0d checks, %0d failed", checks[COVERAGE], failed[COVERAGE]);
-        $display("toggles: %0d ramp, %0d hold_code, %0d rate", ramp_toggles, hold_changes, rate_changes);
+        $display("toggles: %0d ramp, %0d hold_code, %0d rate, %0d profile, %0d profile glitches",
+                 ramp_toggles, hold_changes, rate_changes, profile_changes, profile_glitches);
         $display("profile_period_ps = %.3f", profile_peak_ps);
         $display("walk_period_ps = %.3f", walk_peak_ps);
         $display("failures = %0d", total);
