@@ -149,3 +149,19 @@ model-long: deps rtl
 
 clean:
 	rm -rf $(BUILD)
+
+# profile tables designed against the model's corners (design/corners.json), written to
+# rtl/modgen_profiles.svh; profiles-search tries more seeded starts to choose CHOSEN
+.PHONY: profiles profiles-search profile-corners
+profiles: deps
+	$(PYTHON) design/profiles.py --jobs 4
+
+profiles-search: deps
+	$(PYTHON) design/profiles.py --jobs 4 --search 6
+
+# design/corners.json from the model bench's records, e.g. after
+# signoff sim signoff/porspread.toml model --corner tt,slow,fast --out $(BUILD)/model -j 3
+PROFILE_RUNS ?= $(BUILD)/model/spec/model
+PROFILE_SOURCE ?= the model bench at tt, slow and fast
+profile-corners:
+	$(PYTHON) design/corners.py $(PROFILE_RUNS) "$(PROFILE_SOURCE)"

@@ -32,11 +32,13 @@ from porspread import model, modgen, profiles  # noqa: E402
 CORNERS = ROOT / "design" / "corners.json"
 INCLUDE = ROOT / "rtl" / "modgen_profiles.svh"
 
-SEGMENTS = 100
+SEGMENTS = 50
 CYCLES = model.MODULATION_CYCLES
 LENGTH = CYCLES // SEGMENTS
 FRACTION = 2 ** modgen.FRACTION
 STEP_BITS = 16
+# steps are multiples of 2^-16 code per cycle squared
+STEP_QUANTUM = 16
 OMEGA = 2 * np.pi * model.HARMONIC / model.PERIOD
 LINE_SPACING = 1 / (CYCLES * model.PERIOD)
 
@@ -50,16 +52,19 @@ BOUND = 10e-12
 # own steps take some of them back.
 BOUND_DESIGN = 8.8e-12
 REDUCTION_DESIGN = 5.4
+REDUCTION_FLOOR = 5.0
 
 # the resolution filter's reading, for the reduction at 4.0 ns
 READ_LINES = np.arange(-40, 41)
 READ_CENTRES = np.arange(-1.2e6, 1.2e6 + 1, 5e3)
 READ_WEIGHTS = model.rbw_response(READ_CENTRES[:, None] - READ_LINES[None, :] * LINE_SPACING)
 
-SEED = 5
-STARTS = 2
-BETAS = (0.5, 2.0, 8.0)
+BETAS = (0.5, 2.0, 8.0, 16.0)
+BAND_NORM = 4
 ITERATIONS = 500
+
+# the seeded start that `--search` found best for each profile pin
+CHOSEN = {1: 1, 2: 4, 3: 2, 4: 4}
 
 
 @dataclass
@@ -167,9 +172,12 @@ class Design:
                 rotation, amplitudes = lines(delay)
                 power = np.abs(amplitudes) ** 2
                 top = int(np.argmax(power))
-                inside = power[indices % CYCLES].sum()
-                shares.append(10 * np.log10(inside / power[top]))
-                gradient = (power_gradient(rotation, amplitudes, indices % CYCLES, np.ones(indices.size)) / inside
+                # the band's lines by a q-norm, which leans towards the largest of them
+                band_power = power[indices % CYCLES] / power[top]
+                inside = np.sum(band_power ** BAND_NORM)
+                shares.append(10 / BAND_NORM * np.log10(inside))
+                weights_k = band_power ** (BAND_NORM - 1) / inside / power[top]
+                gradient = (power_gradient(rotation, amplitudes, indices % CYCLES, weights_k)
                             - power_gradient(rotation, amplitudes, np.array([top]), np.ones(1)) / power[top])
                 grads.append(back(10 / np.log(10) * gradient))
             shares = np.array(shares)
@@ -215,32 +223,29 @@ class Design:
 
 
 def triangle_steps():
-    """The triangle as a table, the start of every design."""
-    step = modgen.STEP_BASE / FRACTION
-    quarter = SEGMENTS // 4
-    return np.array([step] * quarter + [-step] * (2 * quarter) + [step] * quarter)
+    """The triangle as a table, each segment's step the mean of the triangle's over its
+    cycles, the start of every design."""
+    quarter = CYCLES // 4
+    sign = np.concatenate([np.ones(quarter), -np.ones(2 * quarter), np.ones(quarter)])
+    return modgen.STEP_BASE / FRACTION * sign.reshape(SEGMENTS, -1).mean(axis=1)
 
 
-def optimise(corners, band, starts=STARTS, seed=SEED, iterations=ITERATIONS):
-    """Continuous steps (codes a cycle squared) of the best of several starts.
+def optimise(corners, band, start, iterations=ITERATIONS):
+    """Continuous steps (codes a cycle squared) from one start.
 
-    The first start is the triangle and the others the triangle with seeded noise. The
-    softened worst case sharpens over BETAS, from an average towards the largest band share.
+    Start 0 is the triangle and start n the triangle with noise seeded by n. The softened
+    worst case sharpens over BETAS, from an average towards the largest band share.
     """
     scale = modgen.STEP_BASE / FRACTION
-    base = np.linalg.lstsq(CLOSED, triangle_steps(), rcond=None)[0] / scale
-    generator = np.random.default_rng(seed)
-    best = None
-    for start in range(starts):
-        x = base + (generator.normal(0, 0.3, base.shape) if start else 0)
-        for beta in BETAS:
-            design = Design(corners, band, beta)
-            result = minimize(lambda y: scaled(design, y, scale), x, jac=True, method="L-BFGS-B",
-                              options={"maxiter": iterations})
-            x = result.x
-        if best is None or result.fun < best[0]:
-            best = (result.fun, x)
-    return CLOSED @ best[1] * scale
+    x = np.linalg.lstsq(CLOSED, triangle_steps(), rcond=None)[0] / scale
+    if start:
+        x = x + np.random.default_rng(start).normal(0, 0.3, x.shape)
+    for beta in BETAS:
+        design = Design(corners, band, beta)
+        result = minimize(lambda y: scaled(design, y, scale), x, jac=True, method="L-BFGS-B",
+                          options={"maxiter": iterations})
+        x = result.x
+    return CLOSED @ x * scale
 
 
 def scaled(design, x, scale):
@@ -249,8 +254,16 @@ def scaled(design, x, scale):
 
 
 def integer_steps(steps):
-    """The generator's integer table, which must fit its signed STEP_BITS."""
-    table = np.round(np.asarray(steps) * FRACTION).astype(int)
+    """The generator's integer table, in multiples of STEP_QUANTUM, which must fit its
+    signed STEP_BITS.
+
+    Each step is rounded so that the running sum of the table follows the continuous one,
+    which keeps the slope within half a quantum of the design's and the position within
+    about 0.02 code over the period. The table's low bits are then always zero, and
+    synthesis drops them.
+    """
+    target = np.cumsum(np.asarray(steps) * FRACTION / STEP_QUANTUM)
+    table = np.diff(np.round(target), prepend=0.0).astype(int) * STEP_QUANTUM
     if np.max(np.abs(table)) >= 2 ** (STEP_BITS - 1):
         raise ValueError(f"a step of {np.max(np.abs(table))} does not fit {STEP_BITS} signed bits")
     return [int(value) for value in table]
@@ -287,10 +300,11 @@ def read_corners(path=CORNERS):
 
 # figures of a profile on the generator's integers, through the model as benches use it
 NAMES = {1: "flat", 2: "A", 3: "B", 4: "C"}
+CHECK_RANGES = np.arange(4.0e-9, 6.01e-9, 0.25e-9)
 
 
 def figures(corners, pin, steps):
-    """Reduction at 4.0 ns, notch at 4.0, 5.0 and 6.0 ns and the own range, and the period
+    """Reduction at 4.0 ns, notch at the own range and from 4.0 to 6.0 ns, and the period
     bound, of one integer table at each corner."""
     tables = {pin: steps}
     band = NAMES[pin] if pin > 1 else None
@@ -299,8 +313,8 @@ def figures(corners, pin, steps):
         row = {"reduction_db": model.reduction_db(*model.profile_edges(
             corner.with_range(model.EMI_RANGE), profile=pin, steps=tables))}
         if band:
-            for label, delay_range in (("own", corner.delay_range), ("4.0", 4.0e-9), ("5.0", 5.0e-9),
-                                       ("6.0", 6.0e-9)):
+            for label, delay_range in [("own", corner.delay_range)] + [
+                    (f"{value * 1e9:.2f}", value) for value in CHECK_RANGES]:
                 rising, falling = model.profile_edges(corner.with_range(delay_range), profile=pin, steps=tables)
                 row[f"notch_{label}_db"] = profiles.notch_db(*model.harmonic_lines(rising, falling), band)
         bounded = replace(corner.with_range(BOUND_RANGE), tau=BOUND_TAU)
@@ -310,11 +324,25 @@ def figures(corners, pin, steps):
     return found
 
 
+def score(pin, found):
+    """What a design is chosen by: the worst notch of a band, the worst reduction of the flat
+    profile, and minus infinity where the period bound or the reduction floor is broken."""
+    rows = found.values()
+    if max(row["period_ps"] for row in rows) > BOUND * 1e12:
+        return -np.inf
+    if min(row["reduction_db"] for row in rows) < REDUCTION_FLOOR:
+        return -np.inf
+    if pin == 1:
+        return min(row["reduction_db"] for row in rows)
+    return min(value for row in rows for key, value in row.items() if key.startswith("notch_"))
+
+
 def design_one(arguments):
-    corners, pin = arguments
+    corners, pin, start = arguments
     band = NAMES[pin] if pin > 1 else None
-    steps = integer_steps(optimise(list(corners.values()), band))
-    return pin, steps, figures(corners, pin, steps)
+    steps = integer_steps(optimise(list(corners.values()), band, start))
+    found = figures(corners, pin, steps)
+    return pin, start, steps, found, score(pin, found)
 
 
 def main():
@@ -322,21 +350,30 @@ def main():
     parser.add_argument("--corners", default=str(CORNERS))
     parser.add_argument("--out", default=str(INCLUDE))
     parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--search", type=int, default=0,
+                        help="try starts 0 to N-1 for every profile and print their scores, "
+                             "to choose the starts in CHOSEN")
     arguments = parser.parse_args()
 
     corners, source = read_corners(arguments.corners)
-    work = [(corners, pin) for pin in NAMES]
+    if arguments.search:
+        work = [(corners, pin, start) for pin in NAMES for start in range(arguments.search)]
+    else:
+        work = [(corners, pin, CHOSEN[pin]) for pin in NAMES]
     if arguments.jobs > 1:
         with multiprocessing.get_context("spawn").Pool(arguments.jobs) as pool:
             results = pool.map(design_one, work)
     else:
         results = [design_one(item) for item in work]
 
-    tables = {}
-    for pin, steps, found in sorted(results):
-        tables[pin] = steps
+    for pin, start, steps, found, value in sorted(results, key=lambda item: item[:2]):
+        print(f"{NAMES[pin]} start {start}: score {value:.2f}")
         for name, row in found.items():
-            print(f"{NAMES[pin]:>4} {name:>4} " + " ".join(f"{key} {value:.2f}" for key, value in row.items()))
+            print(f"    {name:>4} " + " ".join(f"{key} {number:.2f}" for key, number in row.items()))
+    if arguments.search:
+        return
+
+    tables = {pin: steps for pin, _, steps, _, _ in results}
     Path(arguments.out).write_text(include_text(tables, source))
     print(f"wrote {arguments.out}")
 

@@ -19,6 +19,8 @@ TRTOL = 30
 TRANSIENT = f".options method=gear reltol=1e-3 trtol={TRTOL}"
 MAX_STEP = "100p"
 FIXED_STEP = "100p"
+# cycles of each start-value run before a held run on the fixed step
+REFINE_CYCLES = 2
 # ngspice lowers trtol to 1 in any deck with an XSPICE 'A' device, which made the decks
 # with the generator 3.4 times slower than the held ones; 'set xtrtol' keeps them equal.
 KEEP_TRTOL = f"set xtrtol={TRTOL}"
@@ -217,17 +219,19 @@ def run_held(folder, word, code, vdd, temp, fixed=False):
     point = Path(folder) / f"held_w{word}_c{code}{'_fixed' if fixed else ''}"
     point.mkdir(exist_ok=True)
     if fixed:
-        start, guess = refined_start(point, word, code, vdd, temp, max_step=FIXED_STEP, fixed=True)
-        spice.run(held_deck(word, code, 5, vdd, temp, start, FIXED_STEP, True, guess), "held", point)
+        start, guess = refined_start(point, word, code, vdd, temp, REFINE_CYCLES, FIXED_STEP, True)
+        spice.run(held_deck(word, code, 4, vdd, temp, start, FIXED_STEP, True, guess), "held", point)
+        read = slice(1, 3)
     else:
         spice.run(held_deck(word, code, 2, vdd, temp, keep_point=True), "kick", point)
         start = kick_start(point)
         guess = operating_point(point)
         spice.run(held_deck(word, code, 5, vdd, temp, start, guess=guess), "held", point)
+        read = slice(2, 4)
     delays = read_delays(point, level)
-    if delays.size < 4:
+    if delays.size < read.stop:
         raise spice.SimulationError(f"only {delays.size} output edges at word {word}, code {code}")
-    return float(np.mean(delays[2:4]))
+    return float(np.mean(delays[read]))
 
 
 def delay_range(folder, word, vdd=None, temp=None):

@@ -125,3 +125,52 @@ def test_record_round_trip():
     assert np.array_equal(again.current, corner.current)
     assert (again.fixed_delay, again.charge, again.tau, again.jitter) == (
         corner.fixed_delay, corner.charge, corner.tau, corner.jitter)
+
+
+def test_departure_passes_through_held_delays():
+    current = 1e-6 * (300 - 0.7 * np.arange(256))
+    codes = np.array([0, 32, 80, 128, 176, 224, 255])
+    bend = 40e-12 * np.sin(np.pi * codes / 255)
+    delays = 2e-9 + 1.5e-12 / current[codes] + bend
+    law = model.fit(current, codes, delays, 120e-9)
+    corner = model.fit(current, codes, delays, 120e-9, departure=True)
+    assert model.agreement_pct(corner, codes, delays) == pytest.approx(0.0, abs=1e-9)
+    assert model.agreement_pct(law, codes, delays) > 0.2
+    # half-way between held codes the spline follows the smooth bend
+    between = np.array([56, 152])
+    truth = 2e-9 + 1.5e-12 / current[between] + 40e-12 * np.sin(np.pi * between / 255)
+    assert model.agreement_pct(corner, between, truth) < 0.05
+
+
+def test_exact_law_leaves_no_departure():
+    current = 1e-6 * (300 - 0.7 * np.arange(256))
+    codes = np.array([0, 64, 128, 192, 255])
+    corner = model.fit(current, codes, 2e-9 + 1.5e-12 / current[codes], 120e-9, departure=True)
+    assert np.max(np.abs(corner.departure)) < 1e-18
+
+
+def test_departure_scales_with_range_and_follows_current():
+    current = 1e-6 * (300 - 0.7 * np.arange(256))
+    codes = np.array([0, 64, 128, 192, 255])
+    delays = 2e-9 + 1.5e-12 / current[codes] + np.array([0, 30, -20, 10, 0]) * 1e-12
+    corner = model.fit(current, codes, delays, 120e-9, departure=True)
+    doubled = corner.with_range(2 * corner.delay_range)
+    assert doubled.delay_range == pytest.approx(2 * corner.delay_range, rel=1e-12)
+    assert np.allclose(doubled.departure, 2 * corner.departure)
+    assert np.allclose(corner.delay_at_current(current[codes]), corner.delay(codes), rtol=0, atol=1e-18)
+    again = model.Corner.from_record(corner.record())
+    assert np.array_equal(again.departure, corner.departure)
+
+
+def test_departure_needs_the_end_codes():
+    current = 1e-6 * (300 - 0.7 * np.arange(256))
+    codes = np.array([16, 64, 128, 192, 255])
+    with pytest.raises(ValueError):
+        model.fit(current, codes, 2e-9 + 1.5e-12 / current[codes], 120e-9, departure=True)
+
+
+def test_current_must_fall_with_code():
+    current = 1e-6 * (300 - 0.7 * np.arange(256))
+    current[100] = current[99]
+    with pytest.raises(ValueError):
+        model.fit(current, [0, 255], [1e-9, 2e-9], 1e-7)
