@@ -55,6 +55,13 @@ SUPPLY_LONG_OUT ?= $(BUILD)/supply-long
 supply-long: deps rtl
 	PORSPREAD_SUPPLY=long signoff sim signoff/porspread.toml supply --corner tt --out $(SUPPLY_LONG_OUT) -j 1
 
+# one 50 kHz period of band B through the extracted core at tt, its band lines read from the edges (about two CPU hours)
+BAND_LONG_OUT ?= $(BUILD)/band-long
+
+.PHONY: band-long
+band-long: deps rtl extracted
+	signoff sim review/review.toml band_long --corner tt --out $(BAND_LONG_OUT) -j 1
+
 # delay line drawn from the kit's PCells; the PNG in doc/ is made from this GDS
 LINE_GDS := $(BUILD)/layout/delay_line.gds
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
