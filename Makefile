@@ -55,7 +55,7 @@ SUPPLY_LONG_OUT ?= $(BUILD)/supply-long
 supply-long: deps rtl
 	PORSPREAD_SUPPLY=long signoff sim signoff/porspread.toml supply --corner tt --out $(SUPPLY_LONG_OUT) -j 1
 
-# one 50 kHz period of band B through the extracted core at tt, its band lines read from the edges (about two CPU hours)
+# one 50 kHz period of band B through the extracted core at tt, its band lines read from the edges (two to three and a half CPU hours)
 BAND_LONG_OUT ?= $(BUILD)/band-long
 
 .PHONY: band-long

@@ -120,6 +120,9 @@ def period_record(found, table, start_ns, cycles, level):
             or np.any(falls[first:stop] >= rises[first + 1:stop + 1]):
         raise WaveformError("the input's falling edges do not pair with its rising edges")
 
+    # The code is read half a period after each input edge, well after the generator has
+    # moved it (about 0.5 ns after the edge). Edge k thus goes with the code of clock edge k,
+    # as in model.profile_delays.
     codes = codes_at(table, rises[first:stop + 1] + macro.PERIOD / 2, level)
     return rising[first:stop], falling[first:stop], codes, rises[first:stop]
 
@@ -212,12 +215,13 @@ def print_bands(measured, modelled):
     transistor_notches = notches(*measured)
     model_notches = notches(*modelled)
     for band in profiles.BANDS:
-        for source, found in (("", transistor_notches), ("model_", model_notches)):
+        for source, prefix, found in (("transistors", "", transistor_notches),
+                                      ("model", "model_", model_notches)):
             value = found[band]
             if isinstance(value, float):
-                print(f"{source}notch_{band.lower()}_db = {value:.2f}")
+                print(f"{prefix}notch_{band.lower()}_db = {value:.2f}")
             else:
-                print(f"band {band} ({source or 'transistors'}) not read: {value}")
+                print(f"band {band} not read from the {source}: {value}")
 
     offsets = measured[0]
     near = np.abs(offsets) <= NEAR_HZ
