@@ -153,14 +153,13 @@ def compare(found, table, corner, cycles, level, expected):
 def block_model(folder, word, vdd, temp):
     """The model at the word from the DAC, filter and held-delay runs at the corner.
 
-    At 1.2 V and 27 C the held delays are the trim search's own, run again by nobody. They
-    come from the adaptive step, so their small offset against the fixed step is in the
-    figure as well.
+    The held delays take the profile run's fixed step, because the trim search's adaptive
+    step reads code 0 about 29 ps (0.6 % of the range) short of it.
     """
     current, _ = dac.transfer(spice.run(dac.deck(word, with_headroom=False), "dac", folder))
     taus = bias_filter.time_constants(folder, word)
     tau = float(np.mean([taus[(gate, 128)] for gate in bias_filter.GATES]))
-    held = macro.held_delays(folder, word, FIT_CODES, vdd, temp)
+    held = macro.held_delays(folder, word, FIT_CODES, vdd, temp, fixed=True)
     return model.fit(current, FIT_CODES, [held[code] for code in FIT_CODES], tau)
 
 
