@@ -34,6 +34,9 @@ def main():
     # the model's one time constant is the two gates' mean at mid code
     mid = float(np.mean([taus[(gate, 128)] for gate in bias_filter.GATES]))
     corner = model.fit(current, FIT_CODES, [held[code] for code in FIT_CODES], mid, departure=True)
+    corner = corner.with_lag(current[list(bias_filter.CODES)],
+                             [np.mean([taus[(gate, code)] for gate in bias_filter.GATES])
+                              for code in bias_filter.CODES])
     error = model.agreement_pct(corner, COMPARE_CODES, [held[code] for code in COMPARE_CODES])
     fit_error = model.agreement_pct(corner, FIT_CODES, [held[code] for code in FIT_CODES])
     law = model.fit(current, FIT_CODES, [held[code] for code in FIT_CODES], mid)

@@ -1,9 +1,9 @@
 """profile bench: one period of the band B profile through the whole core, against the model.
 
-The model is built from the same corner's block runs: the DAC's transfer and the filter's time
-constant at the die's word, and D0 and Q of the reciprocal law from the held delays at codes 0
-and 255 alone. The law's departure from the transistors between those two codes is therefore
-part of what the figure reads. With PORSPREAD_PROFILE=long the bench plays one 50 kHz period
+The model is built from the same corner's block runs at the die's word: the DAC's transfer, the
+filter's time constants at codes 0, 128 and 255, which the model's lag follows, and the
+reciprocal law with a coarse departure through held delays at five codes on the run's fixed
+step. What five codes leave of the departure is part of what the figure reads. With PORSPREAD_PROFILE=long the bench plays one 50 kHz period
 instead and reads the band lines from the transistor edges (make band-long).
 """
 
@@ -30,7 +30,8 @@ RATE_OVERRIDE = "PORSPREAD_PROFILE_RATE"
 
 PERIOD_NS = macro.PERIOD * 1e9
 RELEASE_NS = 25.0
-FIT_CODES = (0, 255)
+# the law and a coarse departure from it; the model bench holds 17 codes
+FIT_CODES = (0, 64, 128, 192, 255)
 
 # the ramp bench's step and settle at code 0, from running start values on the same step
 FIXED_STEP = "100p"
@@ -158,9 +159,10 @@ def block_model(folder, word, vdd, temp):
     """
     current, _ = dac.transfer(spice.run(dac.deck(word, with_headroom=False), "dac", folder))
     taus = bias_filter.time_constants(folder, word)
-    tau = float(np.mean([taus[(gate, 128)] for gate in bias_filter.GATES]))
+    lags = [float(np.mean([taus[(gate, code)] for gate in bias_filter.GATES])) for code in bias_filter.CODES]
     held = macro.held_delays(folder, word, FIT_CODES, vdd, temp, fixed=True)
-    return model.fit(current, FIT_CODES, [held[code] for code in FIT_CODES], tau)
+    corner = model.fit(current, FIT_CODES, [held[code] for code in FIT_CODES], lags[1], departure=True)
+    return corner.with_lag(current[list(bias_filter.CODES)], lags)
 
 
 def profile_run(folder, word, rate, cycles, vdd):

@@ -1104,6 +1104,82 @@ Long spectrum
   1.32 V and 85 C), so the fast die spreads deeper than ±0.1 % and its periods move by up
   to 11.3 ps. Twenty periods read within 0.01 dB of the bench's two.
 
+Profiles and the exclusion band
+-------------------------------
+
+The flat profile and the three band profiles are tables of 50 second differences of the
+code position, one a 40-cycle segment of the 50 kHz period, which the generator integrates
+twice (``rtl/modgen.sv``). ``design/profiles.py`` designs each table against the model of
+tt, slow and fast (``design/corners.json``, the model bench's records of those corners)
+at 4.0, 4.5, 5.0, 5.5 and 6.0 ns, and holds the 10 ps bound at 5.0 ns with the smallest
+lag (138 ns). It minimises a softened worst case over the 15 laws with L-BFGS-B on
+gradients written out by hand (the chain from steps to positions, the DAC current, the
+filter, the delay, the line amplitudes), which takes about 0.2 s a gradient against about
+7 s by differences. Each band table is then rounded so that its running sum follows
+the continuous one, in steps of 2^-16 code per cycle squared, and judged on the
+generator's integers through ``porspread/model.py``.
+
+Notch and dwell time
+  A notch is an interference of the sidebands, as R31 said. The triangle reads 0 to 1.8 dB
+  in every band (model, design corners), and the designs start from it. Band B is the easiest band (24.6 dB at worst
+  over the corners and 4.0 to 6.0 ns in steps of 0.25 ns), because its three lines sit
+  where the profile turns. Bands A and C hold four lines each on one side and reach
+  13.3 dB. The bands cost reduction at 4.0 ns (5.3 to 5.6 dB against the triangle's 7.6 to
+  7.9 dB), so the design keeps 5.4 dB in its continuous numbers.
+
+Seeded starts
+  The cost has many local minima. From six seeded starts band B's worst notch ranged
+  from 10.6 to 24.6 dB, and four of the six broke the 10 ps bound at slow once rounded
+  (10.01 to 10.09 ps). ``make profiles-search`` prints every start's figures, and the
+  script keeps the chosen start of each profile in ``CHOSEN``, so ``make profiles``
+  repeats the design in about 10 CPU minutes and the test that compares the committed
+  include with the script's output stays short.
+
+Table size
+  A first cut had 100 segments and 18-bit steps. The flow synthesised 3322 cells and
+  39,157 um2 against the 30,000 um2 budget, and detailed routing had not finished after
+  30 minutes (flow bench run on trial tables). 50 segments with steps in multiples of 16
+  halve the table, and synthesis drops the four low bits that are always zero.
+
+Bound after rounding
+  The continuous design holds 8.8 ps a cycle. The code's own steps and the rounding add
+  0.6 to 1.2 ps, so the integer tables read 9.41 to 9.99 ps (slow is the closest) against
+  10 ps. The logic bench holds the bound on the plan's law with the same 138 ns and reads
+  9.953 ps at worst over every profile and change.
+
+The flat profile
+  The flat profile reads 7.94 to 8.05 dB at 4.0 ns (slow and fast the lowest), so its
+  stretch row misses 8.0 dB by 0.06 dB. Two of the six starts reached 8.3 to 8.45 dB but
+  broke the bound at slow (10.05 and 10.16 ps). This is R35's case: 8 dB needs about
+  7.2 ps of the bound's 10 ps at 4.0 ns.
+
+Departure from the law on held delays
+  The model carries the transistors' departure from the reciprocal law, a cubic spline
+  through the residuals of held delays at 13 codes, and is compared with held delays at
+  four codes half-way between them. On the adaptive step single held edges scattered by
+  up to 40 ps at fast and the residuals jumped by 0.7 % of the range between neighbours,
+  which is the solver and not the line. On the fixed 100 ps step with the kick's start
+  values the delay still crept by about 1 ps a cycle, which leaves about 15 ps against the
+  settled value after the filter's 15 cycles. The held runs now take running_start's
+  refined start values on the same fixed step and read the second and third edges, which
+  move by 0.03 to 0.1 ps a cycle. What remains is a structure of about 0.4 % of the range
+  between the unary elements' codes that the DAC bench's transfer does not show (its
+  nominal INL is zero), so the spline cannot carry it between its knots, and the
+  compare codes read 0.355 % at tt, 0.537 % at slow and 0.554 % at fast (model bench,
+  design runs, extracted line). The held runs cost about 60 s each, four at a time.
+
+Lag that follows the current
+  The profile bench's first cut read 4.627 % against 3 % on the triangle tables (tt, 500
+  kHz). Its held delays came from the trim search's adaptive step, 29 ps (0.59 % of the
+  range) short of the fixed step, and its model took one time constant (162 ns), while the
+  AC runs give 149 to 185 ns from code 0 to 255 and from the NMOS to the PMOS gate. The
+  transistors lagged the model by up to 3.5 % in the falling half, where the code
+  falls fastest. Reread on that run's edges, held delays on the fixed step give 3.52 %,
+  a time constant that follows the current (the mean of the two gates at codes 0, 128 and
+  255) 3.04 %, and the departure through the model bench's 13 codes as well 2.74 %. The
+  model now takes the lag table, and the profile bench holds five codes on its fixed step
+  for the law and a coarse departure.
+
 Generator bench and flow
 ------------------------
 

@@ -5,11 +5,8 @@ The plan was reviewed before any circuit existed, and a second reading of the pl
 added one more case (S1). The first landing of the whole macro was reviewed in turn
 (R17 to R29), the crossed corners added C1, our own jitter runs added P1, the
 generator's reference model added M1, and the repeated walk run added W1. A review of
-the built specification added R30 to R36, of which R30, R34 and R36 concern the macro as
-it stands; R31 to R33 and R35 belong to the exclusion band, which is not built yet. Each
-serious finding has a test or a run
-in the project. Where that test is not built yet it says so here, and the missing part
-stands in ``signoff/pending``.
+the built specification added R30 to R36, of which R31 to R33 and R35 concern the
+selectable exclusion band. Each serious finding has a test or a run in the project.
 
 .. list-table::
    :header-rows: 1
@@ -315,16 +312,52 @@ stands in ``signoff/pending``.
      - minor
      - The row is retired from the locked limits, and its pending row is gone.
      - ``signoff lock`` (PASS) and ``signoff/pending``.
-   * - R31 to R33, R35
-     - The exclusion band: a skipped band makes no notch, a notch designed at one range
-       is lost over supply and temperature, the fitted law cannot carry a notch, and the
-       flat profile cannot bind 8 dB within ±0.1 %.
+   * - R31
+     - Skipping the band in the first accumulator leaves the band's lines 3 to 6 dB below
+       the largest line, because the 5th harmonic's modulation index is only about 10
+       and a notch is an interference of sidebands, not a gap in dwell time.
      - serious
-     - Profiles designed against the model over 0.8 to 1.2 times the range, bands fixed
-       in frequency, the model carrying the measured departure from the law, and the flat
-       profile's row a stretch row.
-     - Not built. The band stands in ``signoff/pending`` as later work of the
-       specification, and its rows will carry these tests.
+     - Profiles 2 to 4 are tables that ``design/profiles.py`` designs against the model
+       for the lines inside each band. The triangle reads 0 to 1.8 dB in every band; the
+       designed tables read 13.3 dB at worst in bands A and C and 24.6 dB in band B
+       (design corners, 4.0 to 6.0 ns).
+     - Rows ``band_notch`` (10 dB) and ``band_notch_stretch`` (20 dB) from the ``model``
+       bench at every corner; ``tests/test_profiles.py`` reads known notches, a line on
+       a band edge, a band outside the spread and garbled spectra and tables.
+   * - R32
+     - A notch designed at one range is lost over supply and temperature (6 dB at 0.9 and
+       16 dB at 1.2 times the range), and band edges that scale with the range would
+       move past a victim at a fixed frequency.
+     - serious
+     - Bands fixed in frequency at the 5th harmonic (A -250 to -100 kHz, B -75 to
+       +75 kHz, C +100 to +250 kHz). Each table is designed over 4.0 to 6.0 ns and the
+       three corners' laws and filter lags, and chosen on its worst notch from 4.0 to
+       6.0 ns in steps of 0.25 ns and at each corner's own range.
+     - ``band_notch`` at each corner's own range and at 4.0 and 6.0 ns;
+       ``band_notch_mismatch`` with the DAC under 10 seeded mismatch samples at tt (the
+       ``band`` bench); ``doc/notch_vs_range.png``.
+   * - R33
+     - The transistors leave the fitted reciprocal law by about 1 % of the range, which
+       fills a deep notch, and a 3 % agreement of edges cannot judge a notch.
+     - serious
+     - The model carries the departure from the law through held delays at 13 codes of
+       the core on the fixed step (17 with the four compare codes), and the profiles are
+       designed against it. The held runs were made settled enough for this (start
+       values refined on the fixed step). What the spline cannot carry, about 0.4 % of
+       the range between the unary elements' codes, stays in ``model_agreement``.
+     - ``model_agreement`` at four codes between the knots; ``profile_on_transistors``
+       (band B at 500 kHz on the core against the model); ``make band-long`` (one
+       50 kHz period of band B on the extracted core, band lines from the transistor
+       edges), recorded in ``doc/design_notes.rst``.
+   * - R35
+     - The flat profile cannot bind 8 dB within ±0.1 %: 8 dB at 4.0 ns needs about
+       8 ps a cycle, and the 10 ps bound at 5.0 ns leaves about 7.2 ps once the code's
+       steps are counted.
+     - serious for the plan
+     - The flat profile's row is a stretch row, and the design holds the bound as a hard
+       limit on the generator's integers.
+     - ``flat_profile_reduction`` (stretch) from the ``model`` bench: 7.94 dB at worst
+       over the design corners; starts that reached 8.3 dB broke the bound at slow.
    * - R34
      - ``ramp`` was sampled straight into the profile logic, and slope and position were
        cleared only in reset. A change caught at the sampling edge could add one slope

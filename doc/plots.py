@@ -13,7 +13,7 @@ import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from porspread import edges, macro, model  # noqa: E402
+from porspread import edges, macro, model, profiles  # noqa: E402
 
 CORNERS = ("tt", "slow", "fast")
 
@@ -83,6 +83,57 @@ def ramp_delay(spec, out, source):
     figure.savefig(out, dpi=110)
 
 
+def profile_spectra(spec, out, source):
+    """Line powers of the triangle, the flat profile and band B at tt's own range."""
+    _, fitted = corner_record(spec, "tt")
+    figure, axes = plt.subplots(figsize=(6, 4))
+    for name in ("triangle", "flat", "B"):
+        offsets, amplitudes = model.harmonic_lines(*model.profile_edges(fitted, profile=profiles.PINS[name]))
+        # two periods put an empty bin between the 50 kHz lines
+        lines = np.abs(offsets / 50e3 - np.round(offsets / 50e3)) < 1e-6
+        near = lines & (np.abs(offsets) <= 700e3)
+        axes.plot(offsets[near] / 1e3, 10 * np.log10(np.abs(amplitudes[near]) ** 2 + 1e-12), ".-",
+                  markersize=3, linewidth=0.6, label=name)
+    low, high = profiles.BANDS["B"]
+    axes.axvspan(low / 1e3, high / 1e3, color="grey", alpha=0.2, label="band B")
+    axes.set_ylim(-60, -5)
+    axes.set_xlabel("offset from 500 MHz (kHz)")
+    axes.set_ylabel("line power against the unmodulated clock (dB)")
+    axes.set_title(f"5th harmonic lines, tt at its own {fitted.delay_range * 1e9:.2f} ns range (model)",
+                   fontsize=10)
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=8)
+    figure.text(0.01, 0.01, source, fontsize=6)
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    figure.savefig(out, dpi=110)
+
+
+def notch_against_range(spec, out, source):
+    """Each band's notch from 4.0 to 6.0 ns with each corner's parameters."""
+    ranges = np.arange(4.0e-9, 6.01e-9, 0.1e-9)
+    figure, axes = plt.subplots(figsize=(6, 4))
+    styles = {"tt": "-", "slow": "--", "fast": ":"}
+    for band, pin in profiles.BAND_PINS.items():
+        colour = None
+        for corner in CORNERS:
+            _, fitted = corner_record(spec, corner)
+            notches = [profiles.notch_db(*model.harmonic_lines(*model.profile_edges(
+                fitted.with_range(value), profile=pin)), band) for value in ranges]
+            line, = axes.plot(ranges * 1e9, notches, styles[corner], color=colour,
+                              label=f"band {band}, {corner}")
+            colour = line.get_color()
+    axes.axhline(10, color="grey", linewidth=0.8)
+    axes.axhline(20, color="grey", linewidth=0.8, linestyle=":")
+    axes.set_xlabel("delay range (ns)")
+    axes.set_ylabel("notch below the largest line (dB)")
+    axes.set_title("Band notch against range (model, each corner's parameters)", fontsize=10)
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=6, ncol=3)
+    figure.text(0.01, 0.01, source, fontsize=6)
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    figure.savefig(out, dpi=110)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("spec", type=Path, help="the run's spec folder, build/signoff/porspread/spec")
@@ -93,6 +144,8 @@ def main():
     delay_against_code(arguments.spec, arguments.out / "delay_vs_code.png", arguments.source)
     spectrum(arguments.spec, arguments.out / "spectrum.png", arguments.source)
     ramp_delay(arguments.spec, arguments.out / "ramp_delay.png", arguments.source)
+    profile_spectra(arguments.spec, arguments.out / "profile_spectra.png", arguments.source)
+    notch_against_range(arguments.spec, arguments.out / "notch_vs_range.png", arguments.source)
     return 0
 
 

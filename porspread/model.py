@@ -43,6 +43,8 @@ class Corner:
     tau: float
     jitter: float = EDGE_JITTER
     departure: np.ndarray = field(default_factory=lambda: np.zeros(CODES))
+    # time constant (s) against the DAC current (A), rows of (current, tau); empty for one tau
+    lag: np.ndarray = field(default_factory=lambda: np.zeros((0, 2)))
 
     def delay(self, code):
         """Held delay at a code, in seconds."""
@@ -73,14 +75,22 @@ class Corner:
         """The parameters as plain numbers, for a bench's JSON record."""
         return {"current": self.current.tolist(), "fixed_delay": self.fixed_delay,
                 "charge": self.charge, "tau": self.tau, "jitter": self.jitter,
-                "departure": self.departure.tolist()}
+                "departure": self.departure.tolist(), "lag": self.lag.tolist()}
 
     @classmethod
     def from_record(cls, record):
         """A corner from a record written by `record`, extra keys ignored."""
         departure = np.array(record.get("departure", np.zeros(CODES)), dtype=float)
+        lag = np.array(record.get("lag", np.zeros((0, 2))), dtype=float).reshape(-1, 2)
         return cls(checked_current(record["current"]), record["fixed_delay"], record["charge"],
-                   record["tau"], record["jitter"], departure)
+                   record["tau"], record["jitter"], departure, lag)
+
+    def with_lag(self, currents, taus):
+        """The same corner with a time constant that follows the current, from AC runs at a
+        few currents."""
+        order = np.argsort(currents)
+        return replace(self, lag=np.column_stack([np.asarray(currents, float)[order],
+                                                  np.asarray(taus, float)[order]]))
 
 
 def checked_current(current):
@@ -130,11 +140,22 @@ def filtered_delays(corner, code_sequence):
     """Delay of each cycle after the bias filter, which starts settled at the first code.
 
     The filter acts on the gate voltage, so on the current, and the line turns the smoothed
-    current into delay.
+    current into delay. With a lag table the time constant follows the smoothed current,
+    because the diode's own resistance is part of the filter and falls as the current rises.
     """
     target = corner.current[np.asarray(code_sequence)]
-    keep = np.exp(-PERIOD / corner.tau)
-    smoothed, _ = lfilter([1 - keep], [1, -keep], target, zi=[keep * target[0]])
+    if len(corner.lag) == 0:
+        keep = np.exp(-PERIOD / corner.tau)
+        smoothed, _ = lfilter([1 - keep], [1, -keep], target, zi=[keep * target[0]])
+        return corner.delay_at_current(smoothed)
+
+    currents, taus = corner.lag[:, 0], corner.lag[:, 1]
+    smoothed = np.empty_like(target)
+    level = target[0]
+    for index, value in enumerate(target):
+        keep = np.exp(-PERIOD / np.interp(level, currents, taus))
+        level = keep * level + (1 - keep) * value
+        smoothed[index] = level
     return corner.delay_at_current(smoothed)
 
 

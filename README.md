@@ -109,6 +109,10 @@ simulates. Longer runs, each recorded in `doc/design_notes.rst`, are make target
 | `make logic` | the generator's self-checking testbench and reset test under Icarus |
 | `make flow` | the generator through the kit's stock OpenROAD flow, timed at slow and fast |
 | `make model-long` | the model bench at three corners, then twenty modulation periods at each corner's parameters |
+| `make profiles` | the flat and band profiles designed against `design/corners.json`, written to `rtl/modgen_profiles.svh` (about 10 CPU minutes on four processes) |
+| `make profiles-search` | six seeded starts of every profile, printed with their figures, to choose each profile's start |
+| `make profile-corners` | `design/corners.json` from a model bench run at tt, slow and fast |
+| `make band-long` | one 50 kHz period of band B on the extracted core at tt, its band lines read from the transistor edges (about three CPU hours) |
 | `make plots RUN="..."` | the datasheet's plots and figure table from a finished `make test` |
 
 ## Files
@@ -117,7 +121,8 @@ simulates. Longer runs, each recorded in `doc/design_notes.rst`, are make target
 |---|---|
 | `cells/` | one block a file, hand-written SPICE on sg13_lv devices; `porspread_core.spice` connects them |
 | `layout/` | the delay line drawn from the kit's PCells, and the finger merge of its extraction |
-| `rtl/modgen.sv` | modulation generator; `modgen_cosim.sv` wraps it for ngspice's d_cosim |
+| `rtl/modgen.sv` | modulation generator; `modgen_cosim.sv` wraps it for ngspice's d_cosim, and `modgen_profiles.svh` holds the profile tables that `design/profiles.py` writes |
+| `design/` | the profile design script and the model's corners that it designs against |
 | `flow/` | the generator's configuration and constraints for the stock OpenROAD flow |
 | `benches/` | testbenches: plain decks and the command benches of the trim, ramp, duty, jitter, supply, DAC, model, logic and flow rows |
 | `porspread/` | Python measurement code (edges, delays, duty, reversals, DNL and INL, trim, jitter estimate), the model of delay against code and its spectrum, and the generator's Python twin |
