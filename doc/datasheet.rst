@@ -128,13 +128,13 @@ Profiles
 
 The profile pins choose the shape of the frequency profile. Profile 0 is the triangle
 described above, and 5 to 7 play it too. Profiles 1 to 4 (flat, and exclusion bands A, B
-and C) are tables that the design script writes into ``rtl/modgen_profiles.svh``. A table
-splits the period into K equal segments, where K divides 200, and gives each segment a
-step at 50 kHz in units of 2^-20 code per cycle squared. In every cycle but the lower
-vertex the generator adds the slope to the position, and the segment's step, scaled by
-(500/N)^2 like the triangle's, to the slope. The code is the position's top bits
-saturated at 0 and 255, as for the triangle. With K = 40 a segment lasts 50 cycles at
-50 kHz and 5 cycles at 500 kHz. The slope register holds 32 codes a cycle and the
+and C) are tables that ``design/profiles.py`` writes into ``rtl/modgen_profiles.svh``. A
+table splits the period into K equal segments, where K divides 200, and gives each
+segment a step at 50 kHz in units of 2^-20 code per cycle squared. In every cycle but the
+lower vertex the generator adds the slope to the position, and the segment's step, scaled
+by (500/N)^2 like the triangle's, to the slope. The code is the position's top bits
+saturated at 0 and 255, as for the triangle. With K = 50 a segment lasts 40 cycles at
+50 kHz and 4 cycles at 500 kHz, and the designed steps are multiples of 16. The slope register holds 32 codes a cycle and the
 position 8192 codes, well beyond a designed profile's 2 codes a cycle at 50 kHz (20 at
 500 kHz), so neither wraps within a period.
 
@@ -207,10 +207,10 @@ Area
    * - delay line (16 cells, dummies, bias filters, MIM capacitors)
      - 60,959 um2
      - drawn (``make layout``), ``signoff/delay_line.toml`` (CI run of commit 7764c71)
-   * - generator (``modgen``) with the profile tables, 1445 cells
-     - 18,893 um2 of cells at 45.1 % utilisation
-     - routed by ``benches/flow.py`` (flow bench run of commit a7fb2c8 with the placeholder
-       tables, which repeat the triangle)
+   * - generator (``modgen``) with the profile tables, 2303 cells
+     - 26,938 um2 of cells at 42.5 % utilisation
+     - routed by ``benches/flow.py`` (flow bench run on the designed tables of commit
+       14ac8b6)
    * - input buffer, reference mirror, DAC, output stage
      - not drawn
      - schematic

@@ -1215,3 +1215,8 @@ Flow traps
   5 % derate is the only margin on wire RC. With the ramp synchroniser and the load at the
   lower vertex (R34) the CI run of commit 7764c71 gave 0.1459 ns at slow and 0.0651 ns at
   fast, no routing violation, and 1192 cells with 14,884 um2 of cells at 44.9 %.
+  With the profile pin and the designed tables (50 segments) a flow bench run on the
+  tables of commit 14ac8b6 gave 0.2238 ns at slow and 0.0641 ns at fast (both hold), setup
+  slack of 0.6147 ns at slow through the table's read path, no routing violation, and 2303
+  cells with 26,938 um2 of cells at 42.5 %, at 1312 CPU seconds, most of it in detailed
+  routing.

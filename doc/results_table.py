@@ -32,6 +32,10 @@ def load_config():
 OWN_SOURCES = {
     "model.reduction_db": "model, with parameters from the core's runs (extracted delay_line)",
     "model.delay_error_pct": "model against the core's held delays (extracted delay_line)",
+    "model.profile_reduction_db": "model, with parameters from the core's runs (extracted delay_line)",
+    "model.band_notch_db": "model, with parameters from the core's runs (extracted delay_line)",
+    "model.flat_reduction_db": "model, with parameters from the core's runs (extracted delay_line)",
+    "band": "model on the schematic DAC's mismatch samples, the line's law without its departure",
     "logic": "RTL in Icarus",
     "flow": "routed generator, OpenROAD",
 }

@@ -200,8 +200,9 @@ def held_delays(folder, word, codes, vdd=None, temp=None, fixed=False):
     """Delays at held codes from the third and fourth rising edges, bias kick cancelled.
 
     Returns a dict of code to delay in seconds. A bench that asks again for the same
-    point gets the first run's delay back. With `fixed` the held run takes the fixed
-    FIXED_STEP with truncation-error control off, on which single edges scatter far less.
+    point gets the first run's delay back. With `fixed` the start values are refined and
+    the held run takes the fixed FIXED_STEP with truncation-error control off, on which
+    single edges scatter far less, and the second and third edges are read.
     """
     points = {code: (str(folder), word, code, vdd, temp, fixed) for code in codes}
     wanted = [code for code, point in points.items() if point not in HELD]
