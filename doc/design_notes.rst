@@ -1178,7 +1178,9 @@ Lag that follows the current
   a time constant that follows the current (the mean of the two gates at codes 0, 128 and
   255) 3.04 %, and the departure through the model bench's 13 codes as well 2.74 %. The
   model now takes the lag table, and the profile bench holds five codes on its fixed step
-  for the law and a coarse departure.
+  for the law and a coarse departure. On the designed band B table it reads 1.951 %
+  (worst at cycle 114, code 200, mean 0.104 %; tt, word 7, extracted line, 30.6 CPU
+  minutes).
 
 Generator bench and flow
 ------------------------
