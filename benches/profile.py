@@ -11,6 +11,7 @@ import json
 import os
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -180,6 +181,21 @@ def profile_run(folder, word, rate, cycles, vdd):
     return found, table
 
 
+def transistor_figures(folder, word, vdd, temp, rate=RATES["short"]):
+    """One period of band B at `rate` on the core, against the model from block runs at the
+    same word. The block runs and the profile run are independent, so they run side by side.
+
+    Returns (the model's corner, compare's result).
+    """
+    cycles = period_cycles(rate)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        corner = pool.submit(block_model, folder, word, vdd, temp)
+        run = pool.submit(profile_run, folder, word, rate, cycles, vdd)
+        corner, (found, table) = corner.result(), run.result()
+    expected = modgen.codes(rate, cycles + 1, profile=PROFILE)
+    return corner, compare(found, table, corner, cycles, vdd / 2, expected)
+
+
 def notches(offsets, amplitudes):
     """Notch of each band in dB; the figure's band must read, the others may not."""
     spacing = offsets[1] - offsets[0]
@@ -240,11 +256,7 @@ def main():
 
     # the die's word, then the model's parameters and the profile run at that word
     word, _ = macro.trim_search(folder)
-    corner = block_model(folder, word, vdd, temp)
-    found, table = profile_run(folder, word, rate, cycles, vdd)
-
-    expected = modgen.codes(rate, cycles + 1, profile=PROFILE)
-    result = compare(found, table, corner, cycles, vdd / 2, expected)
+    corner, result = transistor_figures(folder, word, vdd, temp, rate)
 
     print(f"word = {word}")
     print(f"rate = {rate}")

@@ -1,4 +1,5 @@
-"""ramp bench: trimmed core with the generator, one rising half at 500 kHz on a fixed step, then held at the top."""
+"""ramp bench: trimmed core with the generator, one rising half at 500 kHz on a fixed step, then held at the top;
+at the trim's conditions also one period of band B against the model."""
 
 import os
 import resource
@@ -11,6 +12,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from porspread import edges, macro, spice  # noqa: E402
+from benches import profile  # noqa: E402
 
 RATE = 3                 # quarter period of 50 cycles
 HALF_PERIOD = 100
@@ -164,13 +166,17 @@ def main():
     temp = float(spice.signoff_setting("temp"))
     word, ranges = macro.trim_search(folder, TRIM_VDD, TRIM_TEMP)
 
-    # the stretch at 255 is independent of the ramp run, so it runs beside it
+    # The stretch at 255 and, at the trim's conditions, one period of band B against the
+    # model (the profile bench's short mode) are independent of the ramp run, so they run
+    # beside it.
     at_trim = (vdd, temp) == (TRIM_VDD, TRIM_TEMP)
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=3) as pool:
         ramp = pool.submit(ramp_run, folder, word, vdd)
         top = pool.submit(held_stretch, folder, word, 255, vdd) if at_trim else None
+        band = pool.submit(profile.transistor_figures, folder, word, vdd, temp) if at_trim else None
         figures = ramp.result()
         top_held = top.result() if at_trim else None
+        _, played = band.result() if at_trim else (None, None)
     swing = figures["top_ns"] - figures["held_ns"]
 
     print(f"word = {word}")
@@ -182,6 +188,9 @@ def main():
         print(f"trim_range_ns = {held_range:.4f}")
         print(f"trim_error_pct = {abs(100 * (swing - held_range) / held_range):.3f}")
         print(f"top_held_repeat_ps = {float(np.ptp(top_held)) * 1e12:.4f}")
+        print(f"profile_error_pct = {played['error_pct']:.3f}")
+        print(f"profile_worst_cycle = {played['worst_cycle']}")
+        print(f"profile_mean_error_pct = {played['mean_error_pct']:.3f}")
     print(f"reversals = {figures['reversals']}")
     for name in ("largest_drop_ps", "repeat_ps", "top_repeat_ps", "top_settling_ps"):
         print(f"{name} = {figures[name]:.4f}")

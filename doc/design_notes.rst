@@ -1117,7 +1117,9 @@ gradients written out by hand (the chain from steps to positions, the DAC curren
 filter, the delay, the line amplitudes), which takes about 0.2 s a gradient against about
 7 s by differences. Each band table is then rounded so that its running sum follows
 the continuous one, in steps of 2^-16 code per cycle squared, and judged on the
-generator's integers through ``porspread/model.py``.
+generator's integers through ``porspread/model.py``. The design's figures below come from
+``make profiles-search`` on ``design/corners.json`` (the model bench at tt, slow and fast,
+extracted line, on the fixed-step held runs described below), with 3 ps of edge jitter.
 
 Notch and dwell time
   A notch is an interference of the sidebands, as R31 said. The triangle reads 0 to 1.8 dB
