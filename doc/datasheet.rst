@@ -134,9 +134,9 @@ segment a step at 50 kHz in units of 2^-20 code per cycle squared. In every cycl
 lower vertex the generator adds the slope to the position, and the segment's step, scaled
 by (500/N)^2 like the triangle's, to the slope. The code is the position's top bits
 saturated at 0 and 255, as for the triangle. With K = 50 a segment lasts 40 cycles at
-50 kHz and 4 cycles at 500 kHz, and the designed steps are multiples of 16. The slope register holds 32 codes a cycle and the
-position 8192 codes, well beyond a designed profile's 2 codes a cycle at 50 kHz (20 at
-500 kHz), so neither wraps within a period.
+50 kHz and 4 cycles at 500 kHz, and the designed steps are multiples of 16. The slope
+register holds 32 codes a cycle and the position 8192 codes, well beyond a designed
+profile's 2 codes a cycle at 50 kHz (20 at 500 kHz), so neither wraps within a period.
 
 The generator reads profile in reset like rate, and plays that profile from the first
 lower vertex. Outside reset, profile passes a two-flop synchroniser cleared with rst_n,
@@ -194,6 +194,123 @@ catches the instant the modulated clock sweeps through the filter.
 The ramp bench runs the whole macro with the generator at 500 kHz on the extracted line
 (tt, CI run of commit 7764c71): a stretch held at code 0, the rising half of the
 profile, and a hold at code 255.
+
+Profiles and exclusion bands
+----------------------------
+
+.. image:: profile_spectra.png
+
+A band profile keeps the 5th harmonic's lines inside one band well below the largest line
+of the spread, so a receiver tuned inside the band sees less of the clock than the
+triangle would give it. The bands are fixed in frequency around 500 MHz: A from -250 to
+-100 kHz, B from -75 to +75 kHz and C from +100 to +250 kHz. The notch is the largest line
+inside the band against the largest line of the spread. A band profile spreads its power
+less evenly than the triangle, so it gives up about 2.5 dB of reduction at 4.0 ns. The
+flat profile aims at the lowest average reading in the 100 kHz bandwidth instead.
+
+The table gives the model's figures with each corner's parameters (``model`` bench, CI run
+of commit a571c7e, extracted line). The reduction is taken at 4.0 ns, the notch at the
+corner's own held range and at 4.0 and 6.0 ns, and the period change at 5.0 ns with the
+corner's filter lag.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - triangle: reduction at 4.0 ns (dB)
+     - 7.686
+     - 7.900
+     - 7.605
+   * - flat: reduction at 4.0 ns (dB)
+     - 8.042
+     - 7.939
+     - 7.929
+   * - band A: reduction at 4.0 ns (dB)
+     - 5.586
+     - 5.388
+     - 5.469
+   * - band B: reduction at 4.0 ns (dB)
+     - 5.372
+     - 5.326
+     - 5.406
+   * - band C: reduction at 4.0 ns (dB)
+     - 5.585
+     - 5.378
+     - 5.464
+   * - band A: notch at own range (dB)
+     - 17.18
+     - 17.47
+     - 13.25
+   * - band A: notch at 4.0 ns (dB)
+     - 14.11
+     - 14.20
+     - 14.00
+   * - band A: notch at 6.0 ns (dB)
+     - 13.63
+     - 13.59
+     - 13.24
+   * - band B: notch at own range (dB)
+     - 24.53
+     - 24.86
+     - 28.76
+   * - band B: notch at 4.0 ns (dB)
+     - 27.16
+     - 25.60
+     - 24.85
+   * - band B: notch at 6.0 ns (dB)
+     - 24.85
+     - 25.14
+     - 24.77
+   * - band C: notch at own range (dB)
+     - 16.71
+     - 18.56
+     - 13.32
+   * - band C: notch at 4.0 ns (dB)
+     - 14.54
+     - 14.59
+     - 14.43
+   * - band C: notch at 6.0 ns (dB)
+     - 13.78
+     - 13.80
+     - 13.41
+   * - triangle: largest period change at 5.0 ns (ps)
+     - 10.112
+     - 10.278
+     - 10.202
+   * - flat: largest period change at 5.0 ns (ps)
+     - 9.536
+     - 9.587
+     - 9.429
+   * - band A: largest period change at 5.0 ns (ps)
+     - 9.451
+     - 9.535
+     - 9.326
+   * - band B: largest period change at 5.0 ns (ps)
+     - 9.419
+     - 9.620
+     - 9.657
+   * - band C: largest period change at 5.0 ns (ps)
+     - 9.537
+     - 9.451
+     - 9.362
+   * - own range (ns)
+     - 4.9791
+     - 4.7367
+     - 5.7784
+
+.. image:: notch_vs_range.png
+
+The notch depends on the range, because it is an interference of the sidebands and not a
+gap in the spread, so each table was designed over 4.0 to 6.0 ns with the three corners'
+laws and filter lags. Band B keeps more than 24 dB over the whole span and bands A and C more
+than 13 dB, so the 10 dB row holds with margin and the 20 dB stretch row only for band B. With the DAC under 10 fixed-seed mismatch samples at tt
+the worst notch at 4.0, 5.0 and 6.0 ns reads 13.83 to 13.87 dB over the samples (``band`` bench, same run).
+On the transistors, band B at 500 kHz follows the model within 1.951 % of the range
+over one period (``ramp`` bench at tt, extracted line, same run). One full 50 kHz period on
+the transistors (``make band-long``) has not been run to its end yet.
 
 Area
 ----

@@ -919,6 +919,16 @@ Cutting the CI's CPU time
   the model bench's seven held points at each corner, run once more at each corner by the
   planted model fault.
 
+  With the profiles (CI run of commit a571c7e, clean clone, 8 cores, this machine) the
+  sign-off rows took 3,876 s. The benches' CPU minutes, read from the simulators' process
+  times every two seconds, were: ramp 145.3 (76.3 at tt, where band B's period runs
+  beside the ramp run, 34.1 and 35.6 at slow and fast), trim 75.7, model 64.2 (17 held
+  codes on the fixed step at each corner, against about 25 before), duty 43.2, jitter
+  33.9, supply 14.0, DAC 13.4, band 5.4 (ten samples), pmos_ratio 4.4, logic 0.5, and
+  the flow 30.9 by its own account. pytest took 21.9, most of it the profile design that
+  its test repeats. The CPU target of 200 minutes and the 15-minute longest run are
+  further off than before.
+
   One more change was tried and dropped. Running the side-by-side simulations at a lower
   priority (``nice``) was meant to keep them from slowing the ramp runs. In a CI run of it
   the trim runs' own searches then waited on their lower-priority halves, the ramp runs
@@ -1183,6 +1193,21 @@ Lag that follows the current
   for the law and a coarse departure. On the designed band B table it reads 1.951 %
   (worst at cycle 114, code 200, mean 0.104 %; tt, word 7, extracted line, 30.6 CPU
   minutes).
+
+Where the period of band B runs
+  As a bench of its own the profile comparison started only after every run of the
+  locked rows had started, 63 minutes into a CI run, and its 30 minutes then set the
+  run's end (CI run of commit ee195a0). It now runs inside the ramp bench at tt, beside
+  the ramp run and the code-255 stretch, from the same trim search, and prints
+  ``profile_error_pct``. ``benches/profile.py`` keeps the long run.
+
+One period at 50 kHz on the transistors
+  ``make band-long`` was started on the designed tables with the profile bench of commit
+  5c441c4 (held delays at codes 0 and 255, one time constant). Beside the CI run its
+  deck ran at about 0.75 of a core and cost about 5.8 CPU s a cycle, so its 2,060 cycles
+  needed about 200 CPU minutes. It was stopped after 76.5 CPU minutes of the deck,
+  because it could not end within the working session and slowed the CI run. No band
+  line from the transistors is recorded yet; the run stands in ``signoff/pending``.
 
 Generator bench and flow
 ------------------------
