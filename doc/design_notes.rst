@@ -920,7 +920,8 @@ Cutting the CI's CPU time
   planted model fault.
 
   With the profiles (CI run of commit a571c7e, clean clone, 8 cores, this machine) the
-  sign-off rows took 3,876 s. The benches' CPU minutes, read from the simulators' process
+  whole run took 5,302 s (88 minutes, 526 CPU minutes), the sign-off rows 3,876 s and the
+  planted faults 976 s. The benches' CPU minutes, read from the simulators' process
   times every two seconds, were: ramp 145.3 (76.3 at tt, where band B's period runs
   beside the ramp run, 34.1 and 35.6 at slow and fast), trim 75.7, model 64.2 (17 held
   codes on the fixed step at each corner, against about 25 before), duty 43.2, jitter
