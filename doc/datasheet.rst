@@ -157,8 +157,10 @@ The spread depth is the line's delay range, D(255) - D(0), which must be 5.0 ns 
 15 cover untrimmed ranges from 4.1 to 6.7 ns. The production procedure holds the code at
 1.2 V and 27 C and does the following:
 
-1. Hold the code at 0 and at 255 with word 8 and read the delay of the third and fourth
-   rising edges after the bias has settled. Their difference is R8.
+1. Hold the code at 0 and at 255 with word 8. At each code, let the clock run until the
+   line's own bias has settled (about 1 us, see Start-up), then read the delay of two
+   successive rising edges. The first edges after a clock start or a code change read a
+   shorter range. The difference of the two codes' delays is R8.
 2. Predict w* = round(32 × 5.0 ns / R8 - 24), limited to 0 to 15.
 3. Measure the range at w* and its two neighbours, and keep the measured word (word 8
    included) nearest 5.0 ns.
