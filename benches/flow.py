@@ -5,7 +5,6 @@ import math
 import os
 import re
 import resource
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -14,70 +13,11 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from porspread import spice  # noqa: E402
+from porspread.flow import (DESIGN, FlowError, liberty, logs_folder, number,  # noqa: E402
+                            results_folder, run_flow, section)
 
 FLOW = ROOT / "flow"
-DESIGN = "modgen"
-PLATFORM = "ihp-sg13g2"
-LIBERTY = {
-    "slow": "sg13g2_stdcell_slow_1p08V_125C.lib",
-    "fast": "sg13g2_stdcell_fast_1p32V_m40C.lib",
-}
 DEFAULT_CORES = 2
-
-
-class FlowError(RuntimeError):
-    """A flow step or a timing run that failed, or a report that can't be read."""
-
-
-def number(pattern, text, where):
-    """The last number caught by `pattern` in `text`; none found is an error."""
-    found = re.findall(pattern, text, re.M)
-    if not found:
-        raise FlowError(f"{where}: no match for {pattern!r}")
-    try:
-        return float(found[-1])
-    except ValueError as error:
-        raise FlowError(f"{where}: {found[-1]!r} is not a number") from error
-
-
-def section(text, name, where):
-    """Lines printed between 'NAME begin' and 'NAME end'."""
-    match = re.search(rf"^{name} begin\n(.*?)^{name} end$", text, re.M | re.S)
-    if match is None:
-        raise FlowError(f"{where}: the {name} report is missing")
-    return match.group(1)
-
-
-def clean_environment(cores):
-    environment = dict(os.environ)
-
-    # A make above this bench must not hand its jobs or flags down to the flow.
-    for name in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES"):
-        environment.pop(name, None)
-
-    environment["NUM_CORES"] = str(cores)
-    return environment
-
-
-def run_flow(work, cores):
-    """Synthesis to the final report in `work`, which is emptied first."""
-    flow_home = os.environ.get("FLOW_HOME")
-    if not flow_home or not Path(flow_home, "Makefile").is_file():
-        raise FlowError("FLOW_HOME does not hold the flow's Makefile")
-
-    # Old results would let make skip every step.
-    if work.exists():
-        shutil.rmtree(work)
-    work.mkdir(parents=True)
-
-    command = ["make", "-C", flow_home, f"DESIGN_CONFIG={FLOW / 'config.mk'}",
-               f"WORK_HOME={work}", f"NUM_CORES={cores}", "finish"]
-    log = work / "make.log"
-    with log.open("w") as output:
-        result = subprocess.run(command, stdout=output, stderr=subprocess.STDOUT,
-                                env=clean_environment(cores))
-    if result.returncode != 0:
-        raise FlowError(f"the flow stopped with exit code {result.returncode}; see {log}")
 
 
 def route_violations(logs, reports):
@@ -141,12 +81,8 @@ def timing_figures(text, where):
 
 def time_corner(folder, results, corner):
     """Setup and hold slack of the routed design with one library corner loaded."""
-    kit = os.environ.get("PDK_ROOT")
-    if not kit:
-        raise FlowError("PDK_ROOT is not set")
-    liberty = Path(kit, "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib", LIBERTY[corner])
     environment = dict(os.environ,
-                       TIMING_LIBERTY=str(liberty),
+                       TIMING_LIBERTY=str(liberty(corner)),
                        TIMING_ODB=str(results / "6_final.odb"),
                        TIMING_SPEF=str(results / "6_final.spef"),
                        TIMING_SDC=str(FLOW / f"{DESIGN}.sdc"))
@@ -167,16 +103,15 @@ def main():
 
     work = folder / "orfs"
     run_flow(work, cores)
-    nested = Path(PLATFORM, DESIGN, "base")
-    results = work / "results" / nested
-    logs = work / "logs" / nested
+    results = results_folder(work)
+    logs = logs_folder(work)
     for name in ("6_final.odb", "6_final.spef", "6_final.gds"):
         if not (results / name).is_file():
             raise FlowError(f"the flow wrote no {name}")
 
-    violations = route_violations(logs, work / "reports" / nested)
+    violations = route_violations(logs, work / "reports" / results.relative_to(work / "results"))
     design = final_metrics(logs)
-    timing = {corner: time_corner(folder, results, corner) for corner in LIBERTY}
+    timing = {corner: time_corner(folder, results, corner) for corner in ("slow", "fast")}
 
     end = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (end.ru_utime - start.ru_utime) + (end.ru_stime - start.ru_stime)

@@ -1,7 +1,8 @@
-"""supply bench: average supply current of the macro in ramp mode, over whole cycles after settling.
+"""supply bench: average supply current of the macro in ramp mode, analog core and generator.
 
-The bench runs 30 cycles at 500 kHz. With PORSPREAD_SUPPLY=long in the environment it runs
-the long 200-cycle check at 50 kHz instead (make supply-long).
+The core runs 30 cycles at 500 kHz. With PORSPREAD_SUPPLY=long in the environment it runs
+the long 200-cycle check at 50 kHz instead (make supply-long). The generator's logic is
+costed from the flow's netlist after clock-tree synthesis over one period at 50 kHz.
 """
 
 import os
@@ -13,6 +14,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from porspread import spice, trim, macro  # noqa: E402
+from porspread.flow import FlowError  # noqa: E402
+from porspread.logic_power import logic_current  # noqa: E402
 
 # rate word, cycles averaged
 RUNS = {"short": (3, 30), "long": (0, 200)}
@@ -44,16 +47,25 @@ def main():
     spice.run(deck, f"supply_{length}", folder)
     table = spice.read_table(Path(folder) / "edges.txt", ["time"] + saves)
 
-    analog = -window_mean(table["time"], table["i(vvdd)"], SETTLE_NS * 1e-9, stop * 1e-9)
-    logic = window_mean(table["time"], table["i(vcore_vddd)"], SETTLE_NS * 1e-9, stop * 1e-9)
+    vdd_current = -window_mean(table["time"], table["i(vvdd)"], SETTLE_NS * 1e-9, stop * 1e-9)
+    vddd_current = window_mean(table["time"], table["i(vcore_vddd)"], SETTLE_NS * 1e-9, stop * 1e-9)
+    analog = vdd_current + vddd_current
+
+    # the generator, at the corner's library and logic supply
+    vddd = float(spice.signoff_setting("vddd"))
+    logic, groups = logic_current(Path(folder) / "logic", spice.signoff_setting("corner"), vddd)
 
     print(f"rate = {rate}")
     print(f"cycles = {cycles}")
+    print(f"core_vdd_ma = {vdd_current * 1e3:.4f}")
+    print(f"core_vddd_ma = {vddd_current * 1e3:.4f}")
     print(f"analog_ma = {analog * 1e3:.4f}")
-    print(f"core_vddd_ma = {logic * 1e3:.4f}")
+    print(f"logic_ma = {logic * 1e3:.4f}")
+    for name in ("Sequential", "Combinational", "Clock"):
+        print(f"logic_{name.lower()}_uw = {groups[name] * 1e6:.2f}")
     print(f"idd_ma = {(analog + logic) * 1e3:.4f}")
     return 0
 
 
 if __name__ == "__main__":
-    spice.bench_main(main, "supply bench")
+    spice.bench_main(main, "supply bench", also=(FlowError, OSError))

@@ -38,6 +38,8 @@ OWN_SOURCES = {
     "band": "model on the schematic DAC's mismatch samples, the line's law without its departure",
     "logic": "RTL in Icarus",
     "flow": "routed generator, OpenROAD",
+    "supply": ("analog core with extracted delay_line, other blocks schematic; generator after "
+               "clock-tree synthesis, kit's cell library and gate-level activity"),
 }
 
 

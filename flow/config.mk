@@ -19,13 +19,22 @@ export FAST_LIB_FILES = $(KIT_LIBERTY)/sg13g2_stdcell_fast_1p32V_m40C.lib
 export LIB_FILES = $(SLOW_LIB_FILES)
 export HOLD_SLACK_MARGIN = 0.05
 
+# ABC's area script: the speed script grew the pair-wise adders by a fifth and more of the
+# generator's area, and the slow corner closes without it.
+export ABC_AREA = 1
+
 # floorplan
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY = 0.60
 
-# The library's fanout limit of 8 also binds the clock tree.
+# The library's fanout limit of 8 also binds the clock tree. The tree is built of buf_2
+# without dummy loads or delay buffers, because its buf_8 tree drew about a third of the
+# generator's supply current. The gated clocks then arrive later than the free-running one,
+# which hold repair covers.
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -distance_between_buffers $(CTS_BUF_DISTANCE) \
+	-sink_clustering_size $(CTS_CLUSTER_SIZE) -buf_list sg13g2_buf_2 -dont_use_dummy_load -no_insertion_delay
 
 # tracks on the cells' own grid
 export MAKE_TRACKS = $(FLOW_CONFIG_DIR)/tracks.tcl

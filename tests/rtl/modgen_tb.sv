@@ -559,9 +559,9 @@ module modgen_tb;
         judge_periods(read_rate, 0);
     endtask
 
-    // One bit of the slope register is flipped from the testbench for one cycle. The code
-    // must leave the model before the next lower vertex, which shows that the upset took,
-    // and follow the model exactly from that vertex on.
+    // One bit of the slope register (its low or high part) is flipped from the testbench.
+    // The code must leave the model before the next lower vertex, which shows that the upset
+    // took, and follow the model exactly from that vertex on.
     task automatic slope_upset(input int rate_word, input int at_step, input int bit_index,
                                input int profile_word);
         longint period;
@@ -575,7 +575,8 @@ module modgen_tb;
         upset_until = (at_step / period + 1) * period;
         departures = 0;
         upset_open = 1'b1;
-        dut.slope = dut.slope ^ (26'sd1 <<< bit_index);
+        if (bit_index < 16) dut.slope_low[bit_index] = !dut.slope_low[bit_index];
+        else dut.slope_high[bit_index - 16] = !dut.slope_high[bit_index - 16];
         cycles(int'(upset_until - at_step + 2 * period));
         upset_open = 1'b0;
 
