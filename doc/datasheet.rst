@@ -87,6 +87,37 @@ Both supplies run from 1.08 to 1.32 V, and the junction temperature from 0 to 85
 macro draws its bias from iref alone. It needs no calibration at power-up beyond the
 trim word, which is found once in production.
 
+The supply current in ramp mode at 50 kHz is the analog core's (vdd, and the core's own
+part of vddd) plus the generator's (vddd). The table gives the ``supply`` bench's figures
+at the trimmed word, with clk_out driving one sg13g2_buf_16 and 100 fF (commit 483fe53,
+extracted line and schematic core). The generator's part is its netlist after clock-tree
+synthesis in the kit's stock flow, simulated over one modulation period and costed with
+the kit's cell library at the corner's supply (typical at 1.2 V and 25 C, slow at 1.08 V
+and 125 C, fast at 1.32 V and -40 C, the kit's libraries nearest the corners).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Analog core
+     - Generator
+     - Total
+   * - tt, 1.2 V, 27 C
+     - 1.432 mA
+     - 0.441 mA
+     - 1.873 mA
+   * - slow, 1.08 V, 0 C
+     - 1.295 mA
+     - 0.389 mA
+     - 1.684 mA
+   * - fast, 1.32 V, 85 C
+     - 1.645 mA
+     - 0.503 mA
+     - 2.148 mA
+
+The specification's 2 mA holds at typical. At the fast corner the macro draws 2.148 mA,
+over the 2 mA that the project holds at every corner (``signoff/pending``).
+
 Operation
 ---------
 
@@ -110,10 +141,9 @@ lets edges N and N + 1 step the code, and edge N + 2 is the first to hold it. Th
 synchroniser is cleared with rst_n and fills on the same edges as the reset's own, so
 ramp held high through reset costs no extra cycle at release.
 
-At every lower vertex the generator loads its slope, position, phase counter, quarter,
-segment counter and table index with their start values (all 0) instead of summing them. A
-healthy profile reaches exactly these values there, so the codes are the same as without
-the load. The load matters after an upset of that state, such as a flipped slope bit,
+At every lower vertex the generator loads its slope, position, quarter, segment counters
+and step with their start values instead of summing them. A healthy profile reaches
+exactly these values there, so the codes are the same as without the load. The load matters after an upset of that state, such as a flipped slope bit,
 which would otherwise stay in the slope for good and make the code drift off the profile
 until it clips. With the load the profile is back on its reference from the next lower
 vertex, at most one period (20 us at 50 kHz) later. The ``logic`` bench checks this by
@@ -134,7 +164,13 @@ segment a step at 50 kHz in units of 2^-20 code per cycle squared. In every cycl
 lower vertex the generator adds the slope to the position, and the segment's step, scaled
 by (500/N)^2 like the triangle's, to the slope. The code is the position's top bits
 saturated at 0 and 255, as for the triangle. With K = 50 a segment lasts 40 cycles at
-50 kHz and 4 cycles at 500 kHz, and the designed steps are multiples of 16. The slope
+50 kHz and 4 cycles at 500 kHz, and the designed steps are multiples of 16. To save clock
+power the accumulators take two cycles' sums at a time on a gated clock, and the first
+cycle's code comes from the same sums, so the code is exactly what a one-cycle
+accumulator gives. Segments and quarters must therefore end on pair boundaries: K is even
+and divides 200 into segments of an even length, and where K is no multiple of 4, so that
+a quarter ends half-way through a segment, a segment at 500 kHz lasts a multiple of 4
+cycles. The slope
 register holds 32 codes a cycle and the position 8192 codes, well beyond a designed
 profile's 2 codes a cycle at 50 kHz (20 at 500 kHz), so neither wraps within a period.
 
@@ -326,10 +362,9 @@ Area
    * - delay line (16 cells, dummies, bias filters, MIM capacitors)
      - 60,959 um2
      - drawn (``make layout``), ``signoff/delay_line.toml`` (CI run of commit 7764c71)
-   * - generator (``modgen``) with the profile tables, 2303 cells
-     - 26,938 um2 of cells at 42.5 % utilisation
-     - routed by ``benches/flow.py`` (flow bench run on the designed tables of commit
-       14ac8b6)
+   * - generator (``modgen``) with the profile tables, 2776 cells
+     - 29,020 um2 of cells at 42.3 % utilisation
+     - routed by ``benches/flow.py`` (flow bench run on commit 483fe53)
    * - input buffer, reference mirror, DAC, output stage
      - not drawn
      - schematic

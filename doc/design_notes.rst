@@ -1250,3 +1250,63 @@ Flow traps
   slack of 0.6147 ns at slow through the table's read path, no routing violation, and 2303
   cells with 26,938 um2 of cells at 42.5 %, at 1312 CPU seconds, most of it in detailed
   routing.
+
+Supply current of the generator
+  The supply bench first counted only the analog core, because d_cosim's bridges draw no
+  current, so the generator's logic went unpriced. It now takes ``modgen`` through the
+  stock flow to clock-tree synthesis, simulates that netlist in Icarus over one 50 kHz
+  period in ramp mode, checks its code against the twin on every cycle, and costs it with
+  OpenROAD's ``report_power`` at the corner's library with placement parasitics
+  (``porspread/logic_power.py``, ``flow/power.tcl``). On the one-cycle accumulator the
+  logic drew 1.17 mA at tt, so the macro drew 2.60 mA against 2 mA. The 116 flip-flops
+  took the clock on every edge, and the flow's buf_8 clock tree alone drew 0.39 mA.
+
+  The figures below are the logic's current at tt from the same costing, run outside the
+  bench on each variant of the RTL and the flow configuration (tt library, one period of
+  activity):
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Variant
+       - Logic at tt
+       - Cells after CTS
+     * - one-cycle accumulator, buf_8 tree
+       - 1.17 mA
+       - 26,536 um2
+     * - one-cycle accumulator, buf_2 tree
+       - 0.94 mA
+       - 25,977 um2
+     * - accumulators a pair of cycles a clock, clock gates on the rare registers, buf_2
+       - 0.62 mA
+       - 36,526 um2
+     * - the same with ABC's area script
+       - 0.55 mA
+       - 29,684 um2
+     * - the same without dummy loads or delay buffers in the tree
+       - 0.51 mA
+       - 29,382 um2
+     * - upper bits of slope and position gated apart
+       - 0.46 mA
+       - 28,987 um2
+     * - quarter ends from the segment count (the design now)
+       - 0.43 mA
+       - 28,854 um2
+
+  A pair with one shared adder and muxed inputs drew 0.62 mA against 0.55 mA for two
+  adders, because its adder toggled on every cycle. Denser placement (55 and 65 %
+  utilisation) moved the logic by about 1 %. Sixteen fraction bits would have saved another 0.04 mA and
+  1,900 um2, but the triangle's step of 1070 units is no multiple of 16, so its curve
+  would have changed. Four cycles a clock would need three adders in series on one cycle
+  or a second position register, which gives back what the slower clock saves.
+
+  The supply bench on the design now (commit 483fe53, extracted line) reads 1.873 mA at
+  tt (analog 1.432, logic 0.441), 1.684 mA at slow (1.295 and 0.389) and 2.148 mA at fast
+  (1.645 and 0.503). The fast corner misses the project's own 2 mA row
+  (``supply_each_corner``), and stands in ``signoff/pending``: the logic would have to
+  draw 0.355 mA there, about 30 % less than the pair-wise design. The bench costs about
+  4 CPU minutes a corner, 2.5 of them in ngspice and 1 in the flow.
+
+  The flow bench on the same commit gave 0.1627 ns at slow and 0.0651 ns at fast (both
+  hold), setup slack of 0.5201 ns at slow, no routing violation, and 2776 cells with
+  29,020 um2 of cells at 42.3 %, at 557 CPU seconds.

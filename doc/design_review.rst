@@ -6,7 +6,8 @@ added one more case (S1). The first landing of the whole macro was reviewed in t
 (R17 to R29), the crossed corners added C1, our own jitter runs added P1, the
 generator's reference model added M1, and the repeated walk run added W1. A review of
 the built specification added R30 to R36, of which R31 to R33 and R35 concern the
-selectable exclusion band. Each serious finding has a test or a run in the project.
+selectable exclusion band, and the costing of the generator's logic added L1. Each serious
+finding has a test or a run in the project.
 
 .. list-table::
    :header-rows: 1
@@ -386,3 +387,9 @@ selectable exclusion band. Each serious finding has a test or a run in the proje
        closed as the step's error.
      - ``make review-walk-fine`` (tt, word 8, extracted line, 78.8 CPU minutes),
        recorded in ``doc/design_notes.rst``.
+   * - L1
+     - The supply row left out the generator, whose flip-flops and clock tree drew 1.17 mA
+       at tt.
+     - serious
+     - Pair-wise accumulator on gated clocks, buf_2 tree.
+     - ``supply`` bench (rows ``supply_current``, ``supply_each_corner``).

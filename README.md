@@ -65,6 +65,11 @@ Figures of the CI run of commit a571c7e (clean clone, .ci/run, 2026-12-21), with
 Verdict of that run: SIGNOFF OPEN (only SIGNOFF PASS is signed off; every row marked pending is listed with its reason in `signoff/pending`).
 <!-- /RESULTS -->
 
+The supply rows count the analog core and the generator's logic together. At tt the core
+draws 1.432 mA and the generator 0.441 mA, and at fast 1.645 mA and 0.503 mA, so the fast
+corner misses the project's own 2 mA row (`supply` bench on commit 483fe53; the
+datasheet's Operating conditions table gives every corner).
+
 The drawn line's own configuration (`signoff/delay_line.toml`) ended SIGNOFF PASS in that run:
 DRC and LVS clean, `line_range` from 4.28 to 5.25 ns, the planted layout fault caught, and an
 area of 60,959 um2.
@@ -129,9 +134,9 @@ simulates. Longer runs, each recorded in `doc/design_notes.rst`, are make target
 | `layout/` | the delay line drawn from the kit's PCells, and the finger merge of its extraction |
 | `rtl/modgen.sv` | modulation generator; `modgen_cosim.sv` wraps it for ngspice's d_cosim, and `modgen_profiles.svh` holds the profile tables that `design/profiles.py` writes |
 | `design/` | the profile design script and the model's corners that it designs against |
-| `flow/` | the generator's configuration and constraints for the stock OpenROAD flow |
-| `benches/` | testbenches: plain decks and the command benches of the trim, ramp, duty, jitter, supply, DAC, model, logic and flow rows |
-| `porspread/` | Python measurement code (edges, delays, duty, reversals, DNL and INL, trim, jitter estimate), the model of delay against code and its spectrum, and the generator's Python twin |
+| `flow/` | the generator's configuration and constraints for the stock OpenROAD flow, and the power script that costs its netlist |
+| `benches/` | testbenches: plain decks, the command benches of the trim, ramp, duty, jitter, supply, DAC, model, logic and flow rows, and the generator's activity testbench for the supply bench |
+| `porspread/` | Python measurement code (edges, delays, duty, reversals, DNL and INL, trim, jitter estimate, the generator's supply current), the model of delay against code and its spectrum, the generator's Python twin, and the flow runner |
 | `signoff/` | the locked limits, the macro's and the drawn line's configurations, and the pending list |
 | `review/` | the configuration and benches of the review and crossed-corner runs, outside CI |
 | `tests/` | pytest tests of the measurement code and the model, the generator's testbenches, and the planted faults |
