@@ -89,7 +89,7 @@ trim word, which is found once in production.
 
 The supply current in ramp mode at 50 kHz is the analog core's (vdd, and the core's own
 part of vddd) plus the generator's (vddd). The table gives the ``supply`` bench's figures
-at the trimmed word, with clk_out driving one sg13g2_buf_16 and 100 fF (commit 483fe53,
+at the trimmed word, with clk_out driving one sg13g2_buf_16 and 100 fF (CI run of commit 994d711,
 extracted line and schematic core). The generator's part is its netlist after clock-tree
 synthesis in the kit's stock flow, simulated over one modulation period and costed with
 the kit's cell library at the corner's supply (typical at 1.2 V and 25 C, slow at 1.08 V

@@ -1310,3 +1310,9 @@ Supply current of the generator
   The flow bench on the same commit gave 0.1627 ns at slow and 0.0651 ns at fast (both
   hold), setup slack of 0.5201 ns at slow, no routing violation, and 2776 cells with
   29,020 um2 of cells at 42.3 %, at 557 CPU seconds.
+
+  The CI run of commit 994d711 (clean clone, 8 cores, another machine than that of commit
+  a571c7e) gave the same supply and flow figures (the flow at 571 CPU seconds), and every
+  other row read as in the CI run of commit a571c7e, because the generator's codes are
+  unchanged. The whole run took 2,043 s (34 minutes, 229 CPU minutes), the sign-off rows
+  1,522 s and the planted faults 376 s.
