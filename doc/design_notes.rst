@@ -1304,7 +1304,12 @@ Supply current of the generator
   tt (analog 1.432, logic 0.441), 1.684 mA at slow (1.295 and 0.389) and 2.148 mA at fast
   (1.645 and 0.503). The fast corner misses the project's own 2 mA row
   (``supply_each_corner``), and stands in ``signoff/pending``: the logic would have to
-  draw 0.355 mA there, about 30 % less than the pair-wise design. The bench costs about
+  draw 0.355 mA there, about 30 % less than the pair-wise design. The analog side has no
+  such margin either. The supply deck of that corner with an ammeter in each block's vdd
+  (run by hand on the CI run's deck of commit 994d711) gives the line 1.331 mA, the DAC
+  0.206 mA, the output stage 0.057 mA, the input buffer 0.025 mA (and 0.011 mA on vddd) and
+  the mirror 0.016 mA. Only the line could give 0.15 mA, and its current sets the jitter
+  rows that already miss at fast. The bench costs about
   4 CPU minutes a corner, 2.5 of them in ngspice and 1 in the flow.
 
   The flow bench on the same commit gave 0.1627 ns at slow and 0.0651 ns at fast (both
