@@ -366,7 +366,7 @@ finding has a test or a run in the project.
        within about 2.5 ms.
      - serious
      - ``ramp`` passes a two-flop synchroniser cleared with the reset, and slope,
-       position, phase counter, quarter and code are loaded with their lower-vertex
+       position, segment counters, quarter and code are loaded with their lower-vertex
        values at every lower vertex, so an upset lasts one modulation period at most.
        A ramp change now acts two clock edges later; ramp held high through reset
        takes no extra cycle.
