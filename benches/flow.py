@@ -5,7 +5,6 @@ import math
 import os
 import re
 import resource
-import subprocess
 import sys
 from pathlib import Path
 
@@ -13,8 +12,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from porspread import spice  # noqa: E402
-from porspread.flow import (DESIGN, FlowError, liberty, logs_folder, number,  # noqa: E402
-                            results_folder, run_flow, section)
+from porspread.flow import (DESIGN, FlowError, flow_folder, liberty, number,  # noqa: E402
+                            openroad, run_flow, section)
 
 FLOW = ROOT / "flow"
 DEFAULT_CORES = 2
@@ -86,14 +85,8 @@ def time_corner(folder, results, corner):
                        TIMING_ODB=str(results / "6_final.odb"),
                        TIMING_SPEF=str(results / "6_final.spef"),
                        TIMING_SDC=str(FLOW / f"{DESIGN}.sdc"))
-    log = folder / f"timing_{corner}.log"
-    command = ["openroad", "-no_init", "-no_splash", "-threads", "1", "-exit", str(FLOW / "timing.tcl")]
-    result = subprocess.run(command, cwd=folder, env=environment, capture_output=True, text=True)
-    text = result.stdout + result.stderr
-    log.write_text(text)
-    if result.returncode != 0:
-        raise FlowError(f"timing at {corner} exited with {result.returncode}; see {log}")
-    return timing_figures(text, str(log))
+    text = openroad(FLOW / "timing.tcl", folder, f"timing_{corner}", environment)
+    return timing_figures(text, str(folder / f"timing_{corner}.log"))
 
 
 def main():
@@ -103,13 +96,13 @@ def main():
 
     work = folder / "orfs"
     run_flow(work, cores)
-    results = results_folder(work)
-    logs = logs_folder(work)
+    results = flow_folder(work, "results")
+    logs = flow_folder(work, "logs")
     for name in ("6_final.odb", "6_final.spef", "6_final.gds"):
         if not (results / name).is_file():
             raise FlowError(f"the flow wrote no {name}")
 
-    violations = route_violations(logs, work / "reports" / results.relative_to(work / "results"))
+    violations = route_violations(logs, flow_folder(work, "reports"))
     design = final_metrics(logs)
     timing = {corner: time_corner(folder, results, corner) for corner in ("slow", "fast")}
 

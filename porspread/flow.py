@@ -74,12 +74,22 @@ def run_flow(work, cores, target="finish"):
         raise FlowError(f"the flow stopped with exit code {result.returncode}; see {log}")
 
 
-def results_folder(work):
-    return work / "results" / PLATFORM / DESIGN / "base"
+def flow_folder(work, kind):
+    """The flow's results, logs or reports of the design under `work`."""
+    return work / kind / PLATFORM / DESIGN / "base"
 
 
-def logs_folder(work):
-    return work / "logs" / PLATFORM / DESIGN / "base"
+def openroad(script, folder, name, environment=None):
+    """Run an OpenROAD script in `folder` into NAME.log; a non-zero exit or an error line fails."""
+    log = folder / f"{name}.log"
+    result = subprocess.run(["openroad", "-no_init", "-no_splash", "-threads", "1", "-exit", str(script)],
+                            cwd=folder, env=environment, capture_output=True, text=True,
+                            stdin=subprocess.DEVNULL)
+    text = result.stdout + result.stderr
+    log.write_text(text)
+    if result.returncode != 0 or re.search(r"^\[ERROR|^error", text, re.M):
+        raise FlowError(f"{name}: openroad failed with exit code {result.returncode}; see {log}")
+    return text
 
 
 def liberty(corner):

@@ -7,7 +7,7 @@ import subprocess
 from pathlib import Path
 
 from porspread import modgen
-from porspread.flow import DESIGN, FlowError, liberty, results_folder, run_flow, section
+from porspread.flow import DESIGN, FlowError, flow_folder, liberty, openroad, run_flow, section
 
 ROOT = Path(__file__).resolve().parents[1]
 TESTBENCH = ROOT / "benches" / "modgen_activity.sv"
@@ -32,19 +32,6 @@ def cell_models():
         if not path.is_file():
             raise FlowError(f"{path} is missing")
     return models
-
-
-def openroad(script, folder, name, environment=None):
-    """Run an OpenROAD script; a non-zero exit or an error line fails."""
-    log = folder / f"{name}.log"
-    result = subprocess.run(["openroad", "-no_init", "-no_splash", "-threads", "1", "-exit", str(script)],
-                            cwd=folder, env=environment, capture_output=True, text=True,
-                            stdin=subprocess.DEVNULL)
-    text = result.stdout + result.stderr
-    log.write_text(text)
-    if result.returncode != 0 or re.search(r"^\[ERROR|^error", text, re.M):
-        raise FlowError(f"{name}: openroad failed; see {log}")
-    return text
 
 
 def write_netlist(results, folder):
@@ -139,18 +126,20 @@ def read_power(text, where):
 def logic_current(folder, corner, vddd):
     """Average current of the generator's logic on vddd, in amperes, with its figures."""
     folder = Path(folder).resolve()
+    library = liberty(corner)
+    flow_home = os.environ.get("FLOW_HOME")
+    if not flow_home:
+        raise FlowError("FLOW_HOME is not set")
+
     work = folder / "orfs"
     run_flow(work, 1, "cts")
-    results = results_folder(work)
+    results = flow_folder(work, "results")
 
     netlist = write_netlist(results, folder)
     vcd = simulate(netlist, folder)
 
-    flow_home = os.environ.get("FLOW_HOME")
-    if not flow_home:
-        raise FlowError("FLOW_HOME is not set")
     environment = dict(os.environ,
-                       POWER_LIBERTY=str(liberty(corner)),
+                       POWER_LIBERTY=str(library),
                        POWER_ODB=str(results / "4_cts.odb"),
                        POWER_SDC=str(results / "4_cts.sdc"),
                        POWER_RC=str(Path(flow_home, "platforms/ihp-sg13g2/setRC.tcl")),

@@ -39,7 +39,6 @@ module modgen (
     localparam int PAIR_BITS     = $clog2(1000 / PROFILE_SEGMENTS);
 
     // quarter ends, as segments that end a quarter or hold its end half-way
-
     localparam bit QUARTER_HALF = PROFILE_SEGMENTS % 4 != 0;
     localparam int Q1_SEGMENT = QUARTER_HALF ? (PROFILE_SEGMENTS - 2) / 4 : PROFILE_SEGMENTS / 4 - 1;
     localparam int Q2_SEGMENT = PROFILE_SEGMENTS / 2 - 1;
