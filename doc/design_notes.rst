@@ -1321,3 +1321,13 @@ Supply current of the generator
   other row read as in the CI run of commit a571c7e, because the generator's codes are
   unchanged. The whole run took 2,043 s (34 minutes, 229 CPU minutes), the sign-off rows
   1,522 s and the planted faults 376 s.
+
+  The CI run of commit ecc8f10 (one OpenROAD runner for both flow benches, same clean-clone
+  set-up) gave the same figures in 2,260 s (38 minutes, 248 CPU minutes), the sign-off rows
+  1,643 s and the planted faults 472 s. The benches' CPU minutes, read from the process
+  times of every process in a bench's run folders every two seconds (which misses
+  processes shorter than that and the flow's own steps, which run in the flow's folder),
+  were: ramp 66.2, trim 37.1, model 29.6, duty 17.2, jitter 15.8, supply 6.6 (its three
+  flow runs to clock-tree synthesis, about 1 each, come on top), DAC 6.0, band 2.2,
+  pmos_ratio 2.1 and logic 0.3, and the flow 10.8 by its own account. The planted model
+  fault took 31.0, the logic fault 0.3 and the DAC fault 0.2 as sampled.

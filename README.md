@@ -93,8 +93,9 @@ configuration in `signoff/`, and the pending list):
     make test
 
 Both commands install the Python packages of `requirements.txt`, build the generator for
-ngspice, draw the delay line and extract it first. `make test` took 34 minutes on 8 cores
-in the CI run of commit 994d711 (about 229 CPU minutes in all), against the 30 minutes
+ngspice, draw the delay line and extract it first. `.ci/run`, which ends in `make test`,
+took 38 minutes on 8 cores in the CI run of commit ecc8f10 (about 248 CPU minutes in all),
+with the same figures as the run of commit 994d711 in the table above, against the 30 minutes
 that the specification aims at. The CI run of commit a571c7e, on another machine, took 88
 minutes and 526 CPU minutes for nearly the same benches. The ramp bench, which at tt also plays
 one period of band B, and the model bench's 17 held codes at each corner cost the most
